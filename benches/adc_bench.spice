@@ -4,9 +4,6 @@
 
 .include ../circuits/adc_core.spice
 
-* Trapezoidal integration, because gear took a third longer for the same code
-.options method=trap
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
