@@ -13,8 +13,8 @@
 let supply = @vdd[dc]
 let lsb = supply / 1024
 let attenuation = 0.5
-let steps = 12
-let span = 32 * lsb
+let steps = 9
+let span = 8 * lsb
 let clock = @vclk[pulse]
 let first_edge = clock[2]
 let cycle = clock[6]
@@ -79,7 +79,7 @@ echo offset_direct_lsb = $&offset_direct_lsb
 
 * A search that ran into the end of its span has no trip to report.
 let largest = max(abs(offset_tm_lsb), abs(offset_direct_lsb))
-if largest < 31
+if largest < 7.5
   let offset_diff_lsb = abs(offset_tm_lsb - offset_direct_lsb)
   echo offset_diff_lsb = $&offset_diff_lsb
 else
