@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# test_trip_search.py    bisection of the comparator offset bench
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests/cases/trip_search_standin.spice"
+SEARCH = ROOT / "benches/trip_search.spice"
+
+
+def search(lines, standin=STANDIN):
+    """Figures printed by the trip search around the stand-in, and ngspice's output."""
+    deck = ["trip search on a stand-in", f".include {standin}", *lines, f".include {SEARCH}", ".end", ""]
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "search.sp"
+        path.write_text("\n".join(deck))
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    figures = {}
+    for name, value in re.findall(r"^(offset_\w+) = (\S+)$", output, re.MULTILINE):
+        figures[name] = value if value == "failed" else float(value)
+    return figures, output
+
+
+def offsets(middle_mv, high_mv):
+    return search([f".param offset_mv = {middle_mv}", f".param offset_high_mv = {high_mv}"])[0]
+
+
+class KnownOffsets(unittest.TestCase):
+    def check(self, middle_mv, high_mv):
+        figures = offsets(middle_mv, high_mv)
+        self.assertAlmostEqual(figures["offset_mv"], middle_mv, delta=0.01)
+        self.assertAlmostEqual(figures["offset_high_mv"], high_mv, delta=0.01)
+
+    def test_positive_middle_negative_high(self):
+        self.check(1.5, -0.7)
+
+    def test_negative_middle_positive_high(self):
+        self.check(-2.3, 0.9)
+
+    def test_near_end_of_span(self):
+        self.check(10.4, -10.4)
+
+
+class NoTrip(unittest.TestCase):
+    def test_offset_beyond_span(self):
+        figures = offsets(11.5, 0.2)
+        self.assertEqual(figures["offset_mv"], "failed")
+        self.assertEqual(figures["offset_high_mv"], "failed")
+
+    def test_decision_stuck_low(self):
+        figures, _ = search([".param stuck = 1"])
+        self.assertEqual(figures["offset_mv"], "failed")
+
+
+class BrokenDeck(unittest.TestCase):
+    def test_missing_source(self):
+        text = STANDIN.read_text().replace("Vsourcen sourcen", "* Vsourcen sourcen")
+        with tempfile.TemporaryDirectory() as folder:
+            standin = Path(folder) / "standin.spice"
+            standin.write_text(text)
+            figures, output = search([], standin)
+        self.assertNotIsInstance(figures.get("offset_mv"), float)
+        self.assertRegex(output.lower(), "error")
+
+
+if __name__ == "__main__":
+    unittest.main()
