@@ -9,6 +9,10 @@
 * The test-mode reading is the VIN transition above VDD/2, in LSB of VIN. The
 * direct reading is the comparator's own trip, (inp - inn), referred to VIN
 * through the nominal attenuation a = 0.5.
+*
+* The run stops at each reading through a single 'time ge' stop, set anew
+* before every resume. A list of 'time =' stops set up front can be skipped,
+* which reads every later decision a cycle late.
 .control
 let supply = @vdd[dc]
 let lsb = supply / 1024
@@ -18,52 +22,25 @@ let span = 8 * lsb
 let clock = @vclk[pulse]
 let first_edge = clock[2]
 let cycle = clock[6]
-let stop_time = first_edge + (2 * steps + 1) * cycle
+let middle = supply / 2
+let late = 0
 
+* search 0 moves VIN in test mode, search 1 the comparator inputs directly
 let index = 0
-while index <= 2 * steps
-  let stop_at = first_edge + index * cycle - 60e-9
-  stop when time = $&stop_at
-  let index = index + 1
-end
-
-* test-mode search on VIN
-let low = supply / 2 - span
-let high = supply / 2 + span
+let low = middle - span
+let high = middle + span
 let level = (low + high) / 2
 alter vin dc = $&level
+let stop_at = first_edge + cycle - 60e-9
+stop when time ge $&stop_at
+let stop_time = first_edge + (2 * steps + 1) * cycle
 tran 1n $&stop_time
-let index = 0
-while index < steps
-  let level = (low + high) / 2
-  alter vin dc = $&level
-  resume
-  let decision = v(tdec)[length(v(tdec)) - 1]
-  if decision > supply / 2
-    let high = level
-  else
-    let low = level
-  end
-  let index = index + 1
-end
-let offset_tm_lsb = ((low + high) / 2 - supply / 2) / lsb
-echo offset_tm_lsb = $&offset_tm_lsb
 
-* direct search on the comparator inputs, inp - inn = vdacm - vdacp
-let middle = supply / 2
-alter vin dc = $&middle
-alter rdp = 100
-alter rdm = 100
-let low = -span * attenuation
-let high = span * attenuation
-let index = 0
-while index < steps
-  let level = (low + high) / 2
-  let plus = supply / 2 - level / 2
-  let minus = supply / 2 + level / 2
-  alter vdp dc = $&plus
-  alter vdm dc = $&minus
-  resume
+while index lt 2 * steps
+  let now = time[length(time) - 1]
+  if now gt stop_at + cycle / 2
+    let late = 1
+  end
   let decision = v(tdec)[length(v(tdec)) - 1]
   if decision > supply / 2
     let high = level
@@ -71,20 +48,47 @@ while index < steps
     let low = level
   end
   let index = index + 1
+
+  if index eq steps
+    let offset_tm_lsb = ((low + high) / 2 - middle) / lsb
+    alter vin dc = $&middle
+    alter rdp = 100
+    alter rdm = 100
+    let low = -span * attenuation
+    let high = span * attenuation
+  end
+  let level = (low + high) / 2
+  if index lt steps
+    alter vin dc = $&level
+  else
+    let plus = middle - level / 2
+    let minus = middle + level / 2
+    alter vdp dc = $&plus
+    alter vdm dc = $&minus
+  end
+
+  if index lt 2 * steps
+    let stop_at = first_edge + (index + 1) * cycle - 60e-9
+    delete all
+    stop when time ge $&stop_at
+    resume
+  end
 end
+
 let offset_direct_mv = (low + high) / 2 * 1000
 let offset_direct_lsb = (low + high) / 2 / attenuation / lsb
+echo offset_tm_lsb = $&offset_tm_lsb
 echo offset_direct_mv = $&offset_direct_mv
 echo offset_direct_lsb = $&offset_direct_lsb
 
-* A search that ran into the end of its span has no trip to report.
+* A search that ran into the end of its span, or a reading taken late, has
+* no trip to report.
 let largest = max(abs(offset_tm_lsb), abs(offset_direct_lsb))
-if largest < 7.5
+if (largest lt 7.5) and (late eq 0)
   let offset_diff_lsb = abs(offset_tm_lsb - offset_direct_lsb)
   echo offset_diff_lsb = $&offset_diff_lsb
 else
-  echo testmode: a search reached the end of its span, so no difference is printed
+  echo testmode: a search reached the end of its span or read a decision late, so no difference is printed
 end
 quit
 .endc
-
