@@ -48,6 +48,34 @@ circuits/cdac.spice: scripts/cdac_netlist.py
 	python3 scripts/cdac_netlist.py $@
 
 # ----------------------------------------------------------------------------
+# Comparator layout
+# ----------------------------------------------------------------------------
+
+# PYTHON_EXE names a Python with the klayout module, as set on the design machine
+PYTHON_EXE ?= $(error PYTHON_EXE is not set: it must name a Python that has the klayout module)
+COMPARATOR := signoff/comparator.toml
+LAYOUT_GDS := $(BUILD)/layout/comparator.gds
+
+.PHONY: layout drc lvs pex picture
+
+all: layout
+
+layout:
+	$(PYTHON_EXE) layout/comparator.py $(LAYOUT_GDS)
+
+drc: layout
+	signoff run $(COMPARATOR) --only drc
+
+lvs: layout
+	signoff run $(COMPARATOR) --only lvs
+
+pex: layout
+	signoff extract $(COMPARATOR) comparator
+
+picture: layout
+	$(PYTHON_EXE) scripts/layout_picture.py $(LAYOUT_GDS) doc/comparator_layout.png --width 360
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 

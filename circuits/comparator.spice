@@ -25,12 +25,6 @@ Xresetn  latchn clk    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29  
 Xresetdp drainp clk    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; restores a pair drain in 1.7 ns at ss_cold
 Xresetdn drainn clk    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; as Xresetdp
 
-* estimated wire loads
-Cwirelp  latchp VSS 3f
-Cwireln  latchn VSS 3f
-Cwiredp  drainp VSS 2f
-Cwiredn  drainn VSS 2f
-
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
