@@ -110,6 +110,75 @@ testmode: $(COSIM)
 	signoff sim $(CONFIG) testmode --corner tt --samples 2 --at tcode=$$(python3 -c 'import sys; print(int(sys.argv[1], 0))' '$(TCODE)')
 
 # ----------------------------------------------------------------------------
+# Crossing corners
+# ----------------------------------------------------------------------------
+
+# Every block's shortest testbench at each crossing corner, one conversion at
+# CONVERT_CROSSING and the tracking pause at ss_cold, all outside CI. Each run
+# gets its own folder and log under build/crossings. The runs go one after
+# another, and CROSSING_JOBS only spreads the mismatch samples of a run.
+CROSSINGS        := crossings/crossings.toml
+CROSSING_LOGS    := $(BUILD)/crossings
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := comparator_noise comparator_offset vcm_buffer_loop vcm_buffer_settle sample_switch cdac_driver device_voltage
+CONVERT_CROSSING ?= ss_hot
+CROSSING_JOBS    ?= 3
+
+# Figures that each run must print
+figures.comparator_noise  := noise_lsb
+figures.comparator_offset := offset_mv offset_high_mv
+figures.vcm_buffer_loop   := phase_margin_deg
+figures.vcm_buffer_settle := vcmt_error_mv idd_ua startup_us
+figures.sample_switch     := ron_ohm ron_after_pause_ohm
+figures.cdac_driver       := settle_ns
+figures.device_voltage    := device_v
+figures.convert           := code t_conv_ns cm_dev_frac
+figures.tracking_pause    := tracking_short_us tracking_long_ms code_error_short_lsb code_error_discarded_lsb \
+                             code_error_valid_lsb drive_pass_short_v drive_pass_discarded_v drive_pass_valid_v \
+                             drive_top_short_v drive_top_discarded_v drive_top_valid_v
+
+options.convert        := --at vin_frac=0.5
+options.tracking_pause := --at vin_frac=0.5
+
+CROSSING_BLOCK_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_LOGS)/$(bench).$(corner).log))
+
+.PHONY: crossings crossing_check crossing_blocks crossing_convert crossing_pause crossing_force
+.NOTPARALLEL: crossings crossing_blocks crossing_convert
+
+crossings: crossing_check crossing_blocks crossing_convert crossing_pause
+
+crossing_check:
+	@[ -n "$(filter $(CONVERT_CROSSING),$(CROSSING_CORNERS))" ] \
+		|| { echo "make: CONVERT_CROSSING must be one of $(CROSSING_CORNERS), not '$(CONVERT_CROSSING)'"; exit 2; }
+
+crossing_blocks: netlists $(CROSSING_BLOCK_LOGS)
+
+crossing_convert: crossing_check $(COSIM) netlists
+	@$(MAKE) --no-print-directory $(CROSSING_LOGS)/convert.$(CONVERT_CROSSING).log
+
+crossing_pause: $(COSIM) netlists
+	@$(MAKE) --no-print-directory $(CROSSING_LOGS)/tracking_pause.ss_cold.log
+
+# The log is named BENCH.CORNER.log. A run that exits non-zero or leaves out
+# one of its figures stops the target, and its log is kept for reading.
+crossing_bench  = $(basename $*)
+crossing_corner = $(patsubst .%,%,$(suffix $*))
+
+$(CROSSING_LOGS)/%.log: crossing_force
+	@[ -f $(LAYOUT_GDS) ] || $(MAKE) --no-print-directory layout
+	@mkdir -p $(CROSSING_LOGS)
+	signoff sim $(CROSSINGS) $(crossing_bench) --corner $(crossing_corner) -j $(CROSSING_JOBS) \
+		--out $(CROSSING_LOGS)/$* $(options.$(crossing_bench)) > $@ 2>&1 \
+		|| { tail -20 $@; echo "crossings: $(crossing_bench) at $(crossing_corner) failed, see $@"; exit 1; }
+	@for figure in $(figures.$(crossing_bench)); do \
+		grep -Eq "[ :,]$$figure=[-+]?[0-9.]" $@ \
+			|| { echo "crossings: $(crossing_bench) at $(crossing_corner) printed no $$figure, see $@"; exit 1; }; \
+	done
+	@grep -E "^$(crossing_bench) |^row " $@
+
+crossing_force:
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 

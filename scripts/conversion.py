@@ -3,13 +3,15 @@
 # conversion.py    figures of one whole-circuit conversion
 # ----------------------------------------------------------------------------
 """Reads the waveforms that the conversion benches write and prints the figures
-of the last conversion in the record as 'name = value' lines.
+of the last conversion in the record, or of every one, as 'name = value' lines.
 
-    conversion.py convert [FILE]    code, timing, common mode, settling
-    conversion.py ramp [FILE]       code error against the ideal code
+    conversion.py convert [FILE]               code, timing, common mode, settling
+    conversion.py ramp [FILE]                  code error against the ideal code
+    conversion.py series LABEL,LABEL [FILE]    code and error of every conversion
 
 The ideal code is floor(1024 VIN / VDD), clipped to 0 and 1023. VDD and the
-input fraction come from SIGNOFF_VDD and SIGNOFF_VIN_FRAC."""
+input fraction come from SIGNOFF_VDD and SIGNOFF_VIN_FRAC, except in series,
+where VIN is read from the record at each sampling edge."""
 
 import math
 import os
@@ -85,22 +87,37 @@ def value_at(time, values, when):
 # Figures
 # ----------------------------------------------------------------------------
 
+def sampling_edges(data, vdd):
+    edges = crossings(data["time"], data["ex_clk"], vdd / 2, rising=True)
+    if len(edges) == 0:
+        raise MeasureError("EX_CLK never rises")
+    return edges
+
+
+def finish(data, vdd, start, before=math.inf):
+    """The DONE rise that ends the conversion begun at start, or None."""
+    finished = crossings(data["time"], data["done"], vdd / 2, rising=True)
+    finished = finished[(finished > start) & (finished < before)]
+    return finished[0] if len(finished) else None
+
+
+def read_code(data, vdd, end):
+    return sum(1 << weight for weight, name in zip(range(BITS - 1, -1, -1), DOUT)
+               if value_at(data["time"], data[name], end + DOUT_DELAY) > vdd / 2)
+
+
 def analyse(data, vdd):
     """Figures of the conversion that starts at the last EX_CLK rising edge."""
     need(data, ["time", *SIGNALS, *DOUT])
     time, half = data["time"], vdd / 2
-
-    samples = crossings(time, data["ex_clk"], half, rising=True)
-    if len(samples) == 0:
-        raise MeasureError("EX_CLK never rises")
-    start = samples[-1]
+    start = sampling_edges(data, vdd)[-1]
 
     # A conversion that never ends is the circuit's failure, not the record's:
     # its code and time are left out, so that their rows count as missed.
-    finished = crossings(time, data["done"], half, rising=True)
-    finished = finished[finished > start]
-    complete = len(finished) > 0
-    end = finished[0] if complete else time[-1]
+    end = finish(data, vdd, start)
+    complete = end is not None
+    if not complete:
+        end = time[-1]
 
     def within(edges):
         return edges[(edges > start) & (edges < end)]
@@ -121,8 +138,7 @@ def analyse(data, vdd):
 
     figures = {}
     if complete:
-        figures["code"] = sum(1 << weight for weight, name in zip(range(BITS - 1, -1, -1), DOUT)
-                              if value_at(time, data[name], end + DOUT_DELAY) > half)
+        figures["code"] = read_code(data, vdd, end)
         figures["t_conv_ns"] = (end - start) * 1e9
     else:
         print("conversion.py: DONE does not rise after the last sampling edge", file=sys.stderr)
@@ -139,6 +155,30 @@ def analyse(data, vdd):
         figures["attenuation"] = 4 * abs(step[1] - step[0]) / vdd
     for bit, edge in zip(range(BITS - 1, -1, -1), decisions):
         figures[f"bit{bit}_ns"] = (edge - start) * 1e9
+    return figures
+
+
+def series(data, vdd, labels):
+    """Code, error and time of every conversion in the record, one label each.
+
+    Each conversion is judged against the VIN of its own sampling edge. A
+    conversion that has not ended by the next sampling edge is left without
+    figures, as in analyse."""
+    need(data, ["time", "ex_clk", "done", "vin", *DOUT])
+    starts = sampling_edges(data, vdd)
+    if len(starts) != len(labels):
+        raise MeasureError(f"the record holds {len(starts)} sampling edges for {len(labels)} labels")
+    figures = {}
+    for label, start, before in zip(labels, starts, [*starts[1:], math.inf]):
+        expected = ideal_code(value_at(data["time"], data["vin"], start) / vdd)
+        figures[f"ideal_code_{label}"] = expected
+        end = finish(data, vdd, start, before)
+        if end is None:
+            print(f"conversion.py: the {label} conversion does not finish", file=sys.stderr)
+            continue
+        code = read_code(data, vdd, end)
+        figures |= {f"code_{label}": code, f"code_error_{label}_lsb": abs(code - expected),
+                    f"t_conv_{label}_ns": (end - start) * 1e9}
     return figures
 
 
@@ -159,14 +199,22 @@ def environment_number(name):
 
 
 def main(arguments):
-    if not arguments or arguments[0] not in ("convert", "ramp"):
-        print("usage: conversion.py convert|ramp [FILE]", file=sys.stderr)
+    modes = {"convert": 0, "ramp": 0, "series": 1}
+    if not arguments or arguments[0] not in modes or len(arguments) <= modes[arguments[0]]:
+        print("usage: conversion.py convert|ramp [FILE], or series LABEL,LABEL [FILE]", file=sys.stderr)
         return 2
     mode = arguments[0]
-    path = arguments[1] if len(arguments) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "conversion.dat"
+    rest = arguments[1 + modes[mode]:]
+    path = rest[0] if rest else Path(os.environ.get("SIGNOFF_DIR", ".")) / "conversion.dat"
     try:
         vdd = environment_number("SIGNOFF_VDD")
-        figures = analyse(load(path), vdd)
+        if mode == "series":
+            labels = arguments[1].split(",")
+            if not all(label.isidentifier() for label in labels) or len(set(labels)) != len(labels):
+                raise MeasureError(f"labels must be distinct names joined by commas, not '{arguments[1]}'")
+            figures = series(load(path), vdd, labels)
+        else:
+            figures = analyse(load(path), vdd)
         if mode == "ramp":
             expected = ideal_code(environment_number("SIGNOFF_VIN_FRAC"))
             measured = {"ideal_code": expected}

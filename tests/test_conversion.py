@@ -71,6 +71,36 @@ def record(code=665, start=600 * NS, done=830 * NS, levels=None, updates_lead=No
     return data
 
 
+def series_record(codes, starts, times, end=None, inputs=None):
+    """EX_CLK, DONE, DOUT and VIN of one conversion at each start, each taking
+    the matching time in ns. A time of None leaves that conversion unfinished.
+    inputs gives VIN at each start as a fraction of VDD (0.5 by default); VIN
+    moves to the next level halfway between two starts."""
+    end = end or starts[-1] + 1000 * NS
+    time = np.arange(0, end, 0.05 * NS)
+    data = {"time": time, "ex_clk": pulse_train(time, starts, 250 * NS)}
+    inputs = inputs or [0.5] * len(starts)
+    vin = np.full_like(time, inputs[0] * VDD)
+    for level, previous, start in zip(inputs[1:], starts, starts[1:]):
+        vin[time > (previous + start) / 2] = level * VDD
+    data["vin"] = vin
+    done = np.zeros_like(time)
+    word = np.zeros((10, len(time)))
+    bounds = [*starts[1:], end]
+    for code, start, taken, bound in zip(codes, starts, times, bounds):
+        if taken is None:
+            continue
+        finished = start + taken * NS
+        span = (time > finished) & (time < bound)
+        done[span] = VDD
+        for bit in range(10):
+            word[bit, time > finished] = VDD if code >> bit & 1 else 0.0
+    data["done"] = done
+    for bit in range(10):
+        data[f"dout{bit}"] = word[bit]
+    return data
+
+
 def write(data, path):
     names = ["time"] + [name if name == "time" else f"v({name})" for name in data if name != "time"]
     columns = np.column_stack([data[name] for name in data])
@@ -139,6 +169,66 @@ class KnownAnswer(unittest.TestCase):
         self.assertNotIn("t_conv_ns", figures)
 
 
+class Series(unittest.TestCase):
+
+    STARTS = [150 * NS, 2150 * NS, 9150 * NS, 9650 * NS]
+    LABELS = ["reset", "short", "discarded", "valid"]
+
+    def test_every_code_and_error(self):
+        data = series_record([512, 511, 498, 257], self.STARTS, [170, 171, 176, 172], inputs=[0.5, 0.5, 0.25, 0.25])
+        figures = conversion.series(data, VDD, self.LABELS)
+        self.assertEqual([figures[f"ideal_code_{label}"] for label in self.LABELS], [512, 512, 256, 256])
+        self.assertEqual([figures[f"code_{label}"] for label in self.LABELS], [512, 511, 498, 257])
+        self.assertEqual([figures[f"code_error_{label}_lsb"] for label in self.LABELS], [0, 1, 242, 1])
+        self.assertAlmostEqual(figures["t_conv_discarded_ns"], 176.0, delta=0.1)
+        self.assertAlmostEqual(figures["t_conv_reset_ns"], 170.0, delta=0.1)
+
+    def test_error_is_unsigned_either_side(self):
+        for code in (509, 515):
+            data = series_record([512, code], self.STARTS[:2], [170, 170])
+            self.assertEqual(conversion.series(data, VDD, ["reset", "short"])["code_error_short_lsb"], 3)
+
+    def test_input_read_at_each_sampling_edge(self):
+        for inputs, ideal in (([0.25, 0.75], [256, 768]), ([0.75, 0.25], [768, 256])):
+            data = series_record([256, 768], self.STARTS[:2], [170, 170], inputs=inputs)
+            figures = conversion.series(data, VDD, ["reset", "short"])
+            self.assertEqual([figures["ideal_code_reset"], figures["ideal_code_short"]], ideal)
+            self.assertEqual(figures["code_error_short_lsb"], abs(768 - ideal[1]))
+
+    def test_unfinished_conversion_takes_no_later_done(self):
+        data = series_record([512, 700, 498, 515], self.STARTS, [170, None, 176, 172])
+        with redirect_stderr(io.StringIO()) as err:
+            figures = conversion.series(data, VDD, self.LABELS)
+        self.assertNotIn("code_short", figures)
+        self.assertIn("short", err.getvalue())
+        self.assertEqual(figures["code_discarded"], 498)
+        self.assertEqual(figures["code_valid"], 515)
+
+    def test_last_conversion_unfinished(self):
+        data = series_record([512, 513], self.STARTS[:2], [170, None])
+        with redirect_stderr(io.StringIO()):
+            figures = conversion.series(data, VDD, ["reset", "short"])
+        self.assertEqual(figures["code_reset"], 512)
+        self.assertNotIn("code_error_short_lsb", figures)
+
+    def test_fewer_edges_than_labels_fails(self):
+        data = series_record([512, 513], self.STARTS[:2], [170, 170])
+        with self.assertRaises(conversion.MeasureError):
+            conversion.series(data, VDD, self.LABELS)
+
+    def test_record_without_done_fails(self):
+        data = series_record([512], self.STARTS[:1], [170])
+        del data["done"]
+        with self.assertRaises(conversion.MeasureError):
+            conversion.series(data, VDD, ["reset"])
+
+    def test_record_without_input_fails(self):
+        data = series_record([512], self.STARTS[:1], [170])
+        del data["vin"]
+        with self.assertRaises(conversion.MeasureError):
+            conversion.series(data, VDD, ["reset"])
+
+
 class IdealCode(unittest.TestCase):
 
     def test_floor_and_clip(self):
@@ -199,6 +289,36 @@ class Command(unittest.TestCase):
             os.environ.pop("SIGNOFF_VDD", None)
             status, out, _ = self.run_main(["convert", str(path)])
         self.assertEqual(status, 1)
+
+    def test_series_command(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "conversion.dat"
+            write(series_record([511, 513], Series.STARTS[:2], [170, 170]), path)
+            status, out, _ = self.run_main(["series", "reset,short", str(path)], SIGNOFF_VDD=VDD)
+        self.assertEqual(status, 0)
+        self.assertIn("code_reset = 511", out)
+        self.assertIn("code_error_reset_lsb = 1", out)
+        self.assertIn("code_error_short_lsb = 1", out)
+
+    def test_series_labels_must_match_edges(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "conversion.dat"
+            write(series_record([511, 513], Series.STARTS[:2], [170, 170]), path)
+            status, out, _ = self.run_main(["series", "reset,short,valid", str(path)], SIGNOFF_VDD=VDD)
+            self.assertEqual(status, 1)
+            self.assertEqual(out, "")
+            status, out, _ = self.run_main(["series", "reset,reset", str(path)], SIGNOFF_VDD=VDD)
+            self.assertEqual(status, 1)
+            self.assertEqual(out, "")
+
+    def test_series_garbled_file_fails(self):
+        status, out, _ = self.run_main(["series", "reset", str(CASES / "garbled_record.dat")], SIGNOFF_VDD=VDD)
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+
+    def test_series_without_labels_is_a_usage_error(self):
+        status, _, _ = self.run_main(["series"], SIGNOFF_VDD=VDD)
+        self.assertEqual(status, 2)
 
     def test_unknown_mode_fails(self):
         status, _, _ = self.run_main(["histogram"], SIGNOFF_VDD=VDD)
