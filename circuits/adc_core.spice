@@ -14,7 +14,7 @@
 
 XVCM ibias vcmt VDD VSS vcm_buffer
 
-XDAC vin vdacp vdacm vcmt top_on top_onb bottom_on bottom_onb drive_en boost
+XDAC vin vdacp vdacm vcmt top_on top_onb bottom_on drive_en drive_enb boost
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + VREFT VREFB VDD VSS cdac
@@ -23,25 +23,43 @@ XDAC vin vdacp vdacm vcmt top_on top_onb bottom_on bottom_onb drive_en boost
 * Sampling phases
 * ----------------------------------------------------------------------------
 
-* The top plates open first and set the sampling instant, the bottom plates
-* follow after two delay cells, and the P drivers wake only once the bottom
-* switches are off. On the way back the drivers let go before any switch closes.
+* The top plates close first. The P drivers hold the bottom plates until the
+* top plates have settled near VCMT, about 5 ns at 1.98 V, because a plate
+* that floats while its top plate moves is pushed beyond a rail. The bottom
+* switches close only once both enables are off. On opening the top plates set
+* the sampling instant, the bottom plates follow a few ns later, and the
+* drivers wake once the shared bootstrap has discharged its gates.
 XSB  sample VSS VSS VDD VDD sample_buf sky130_fd_sc_hd__buf_2
 XTON sample_buf VSS VSS VDD VDD top_on sky130_fd_sc_hd__buf_4
 XTOB sample_buf VSS VSS VDD VDD top_onb sky130_fd_sc_hd__inv_4
-XSD1 sample_buf VSS VSS VDD VDD sample_late1 sky130_fd_sc_hd__dlygate4sd3_1
+
+* delay before the drivers let go
+XSD1 sample_buf VSS VSS VDD VDD sample_slow sky130_fd_sc_hd__dlygate4sd3_1
+XCD  sample_slow VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; drivers let go 4 ns (ff_hot) to 11 ns (ss_cold) after top_on
+XSR  sample_slow VSS VSS VDD VDD sample_late1 sky130_fd_sc_hd__buf_1
+
+* bottom switches, interlocked with both enables
 XSD2 sample_late1 VSS VSS VDD VDD sample_late sky130_fd_sc_hd__dlygate4sd3_1
-XBON sample_late VSS VSS VDD VDD bottom_on sky130_fd_sc_hd__buf_8
-XBOB sample_late VSS VSS VDD VDD bottom_onb sky130_fd_sc_hd__inv_8
-XSD3 sample_late VSS VSS VDD VDD sample_later sky130_fd_sc_hd__dlygate4sd3_1
-XENN sample_buf sample_later VSS VSS VDD VDD drive_en_b sky130_fd_sc_hd__nor2_1
-XENB drive_en_b VSS VSS VDD VDD drive_en sky130_fd_sc_hd__buf_8
+XBON drive_en sample_late drive_enb VSS VSS VDD VDD bottom_on sky130_fd_sc_hd__and3b_2
+
+* delay before the drivers wake
+XSD3 sample_late VSS VSS VDD VDD sample_wait sky130_fd_sc_hd__dlygate4sd3_1
+XCE  sample_wait VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; covers the bootstrap's opening at ss_cold
+XSW  sample_wait VSS VSS VDD VDD sample_later sky130_fd_sc_hd__buf_1
+
+* P-driver enables
+* Small cells on purpose. Their slow edges send the channel charge of the
+* enable devices to the rails rather than onto the one-unit plates, which a
+* buf_8 edge pushed 0.22 V beyond a rail.
+XENN sample_late1 sample_later VSS VSS VDD VDD enable sky130_fd_sc_hd__nor2_1
+XENB enable VSS VSS VDD VDD drive_en sky130_fd_sc_hd__buf_1
+XENI enable VSS VSS VDD VDD drive_enb sky130_fd_sc_hd__inv_1
 
 CW1 top_on     VSS 20f ; estimated wiring
 CW2 top_onb    VSS 20f ; estimated wiring
-CW3 bottom_on  VSS 60f ; estimated wiring, twenty switches
-CW4 bottom_onb VSS 60f ; estimated wiring, twenty switches
-CW5 drive_en   VSS 60f ; estimated wiring, twenty drivers
+CW3 bottom_on  VSS 20f ; estimated wiring, one bootstrap
+CW4 drive_en   VSS 60f ; estimated wiring, twenty drivers
+CW5 drive_enb  VSS 60f ; estimated wiring, twenty drivers
 
 * ----------------------------------------------------------------------------
 * Comparator clock

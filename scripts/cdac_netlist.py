@@ -3,12 +3,13 @@
 # cdac_netlist.py    writes circuits/cdac.spice
 # ----------------------------------------------------------------------------
 """Types out the regular CDAC level: both halves of the array, their bottom-plate
-drivers, the P-side sampling switches and the top-plate reset switches."""
+drivers, the P-side pass devices with their shared bootstrap, and the top-plate
+reset switches."""
 
 import sys
 from pathlib import Path
 
-# Array, per side: name, units per half (0 = one cell, not split), switch and driver sizes
+# Array, per side: name, units per half (0 = one cell, not split), pass and driver sizes
 ARRAY = [
     ("boost", 256, 4, 6),
     ("c8",    128, 2, 3),
@@ -23,35 +24,50 @@ ARRAY = [
     ("c0b",     0, 1, 1),
 ]
 
-TOP_SWITCH_SIZE   = 4
-SHORT_SWITCH_SIZE = 2
-UNITS_TOTAL       = 1024
-TOP_WIRE_FF       = 25.0
+TOP_SWITCH_SIZE    = 8
+SHORT_SWITCH_SIZE  = 4
+UNITS_TOTAL        = 1024
+TOP_WIRE_FF        = 25.0
 BOTTOM_FF_PER_UNIT = 0.1
-UNIT_FF_TT        = 2.65
+UNIT_FF_TT         = 2.65
+PASS_WIDTH         = 0.5
+GATE_WIRE_FF       = 50.0
+ONB_WIRE_FF        = 60.0
 
 BITS = [f"{bit}" for bit in range(8, -1, -1)]
 
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def device(name, drain, gate, source, bulk, model, width):
+    """One kit MOS line at l = 0.15 um with its junctions."""
+    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l=0.15 "
+            f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
+
 
 def driver_input(side, name, half):
-    """The net that sets a driver, and the kit cell that buffers it."""
+    """How a bottom plate is set after sampling: a rail it never leaves, or the
+    kit cell and logic net in front of an inverting driver."""
     if name == "boost":
-        return ("tie", "VDD") if half == "a" else ("buf", "boost")
+        return ("rail", "VREFT") if half == "a" else ("inv", "boost")
     if name == "c0b":
-        return ("tie", "VSS")
+        return ("rail", "VREFB")
     if name == "c0a":
-        return ("buf", "up0") if side == "p" else ("or", "dn0 top_on")
+        # M-side C0A leaves VREFT at the sampling edge. It waits for bottom_on,
+        # which falls after the top plates have opened, because on top_on the
+        # plain driver moved it into the charge being sampled.
+        return ("inv", "up0") if side == "p" else ("nor", "dn0 bottom_on")
     bit = name[1:]
     if side == "p":
-        return ("inv", f"dn{bit}") if half == "a" else ("buf", f"up{bit}")
-    return ("inv", f"up{bit}") if half == "a" else ("buf", f"dn{bit}")
+        return ("buf", f"dn{bit}") if half == "a" else ("inv", f"up{bit}")
+    return ("buf", f"up{bit}") if half == "a" else ("inv", f"dn{bit}")
 
 
 def side_lines(side):
     top = "vdacp" if side == "p" else "vdacm"
-    enable = "drive_en" if side == "p" else "VDD"
     lines = []
-    for name, units, switch_size, driver_size in ARRAY:
+    for name, units, pass_size, driver_size in ARRAY:
         halves = ["a", "b"] if units else [""]
         cells = units or 1
         lines.append(f"* {name.upper()} {side.upper()} side")
@@ -60,19 +76,28 @@ def side_lines(side):
             control = f"{node}_d"
             kind, source = driver_input(side, name, half)
             tag = f"{side}{name}{half}".upper()
+            if side == "m" and kind == "rail":
+                lines.append(f"XC{tag} {top} {source} sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult={cells} m={cells}")
+                continue
             lines.append(f"XC{tag} {top} {node} sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult={cells} m={cells}")
             lines.append(f"CB{tag} {node} VSS {BOTTOM_FF_PER_UNIT * cells:.4g}f ; estimated bottom-plate parasitic")
             if side == "p":
-                lines.append(f"XS{tag} vin {node} bottom_on bottom_onb VDD VSS sample_switch size={switch_size}")
-            if kind == "tie":
-                control = source
-            elif kind == "buf":
-                lines.append(f"XB{tag} {source} VSS VSS VDD VDD {control} sky130_fd_sc_hd__buf_1")
-            elif kind == "inv":
-                lines.append(f"XB{tag} {source} VSS VSS VDD VDD {control} sky130_fd_sc_hd__inv_1")
+                width = PASS_WIDTH * pass_size
+                lines.append(device(f"XN{tag}", node, "vin_gate", "vin", "VSS", NFET, width))
+                lines.append(device(f"XP{tag}", node, "bottom_onb", "vin", "VDD", PFET, width))
+            if kind == "rail":
+                if source == "VREFT":
+                    lines.append(device(f"XD{tag}", node, "drive_enb", "VREFT", "VDD", PFET, 1.0 * driver_size))
+                else:
+                    lines.append(device(f"XD{tag}", node, "drive_en", "VREFB", "VSS", NFET, 0.5 * driver_size))
+                continue
+            cell = {"buf": "buf_1", "inv": "inv_1", "nor": "nor2_1"}[kind]
+            lines.append(f"XB{tag} {source} VSS VSS VDD VDD {control} sky130_fd_sc_hd__{cell}")
+            if side == "p":
+                lines.append(f"XD{tag} {node} {control} drive_en drive_enb VREFT VREFB VDD VSS cdac_driver size={driver_size:g}")
             else:
-                lines.append(f"XB{tag} {source} VSS VSS VDD VDD {control} sky130_fd_sc_hd__or2_1")
-            lines.append(f"XD{tag} {node} {control} {enable} VREFT VREFB VDD VSS cdac_driver size={driver_size}")
+                lines.append(device(f"XDU{tag}", node, control, "VREFT", "VDD", PFET, 1.0 * driver_size))
+                lines.append(device(f"XDL{tag}", node, control, "VREFB", "VSS", NFET, 0.5 * driver_size))
         lines.append("")
     return lines
 
@@ -81,7 +106,7 @@ def netlist():
     wire_units = TOP_WIRE_FF / UNIT_FF_TT
     extra_units = round(UNITS_TOTAL - wire_units)
     rule = "* " + "-" * 76
-    ports = ["vin", "vdacp", "vdacm", "vcmt", "top_on", "top_onb", "bottom_on", "bottom_onb", "drive_en", "boost"]
+    ports = ["vin", "vdacp", "vdacm", "vcmt", "top_on", "top_onb", "bottom_on", "drive_en", "drive_enb", "boost"]
     ports += [f"up{bit}" for bit in BITS] + [f"dn{bit}" for bit in BITS] + ["VREFT", "VREFB", "VDD", "VSS"]
     lines = [
         rule,
@@ -115,6 +140,12 @@ def netlist():
         rule,
         "* P array, bottom plates on VIN while tracking",
         rule,
+        "",
+        "* One bootstrap drives every pass NMOS gate and the pass PMOS gates,",
+        "* both with slow closing edges that keep the top-plate excursion small.",
+        "XBOOT vin bottom_on vin_gate bottom_onb VDD VSS sample_boost",
+        f"CWG vin_gate VSS {GATE_WIRE_FF:g}f ; estimated wiring, twenty pass gates",
+        f"CWO bottom_onb VSS {ONB_WIRE_FF:g}f ; estimated wiring, twenty pass gates",
         "",
         *side_lines("p"),
         rule,

@@ -74,3 +74,75 @@ CLKC_REQ and the drivers' enable, so the first decision comes one full delay
 after the drivers engage. The nominal circuit then read -0.01 LSB in test mode
 and 0.20 LSB directly (schematic, ``signoff sim`` of ``testmode`` at tt with no
 mismatch), and the eight ramp codes at tt stayed exact.
+
+7 M-side C0A switched before the top plates opened
+--------------------------------------------------
+
+With the plain drivers in place, the eight-input ramp at tt converted the input
+at the centre of code 512 as 513 (schematic, ``signoff sim`` of ``ramp`` at
+vin_frac = 0.50048828125, extracted and schematic comparator alike), where the
+first build gave 512 on the same deck. M-side C0A is the one capacitor that
+moves at the sampling edge, from VREFT to VREFB. Its kit gate took the top-plate
+phase, and through the fast plain driver the plate began to move while the M
+top-plate switch was still closing, so part of its one-unit step reached the
+sampled charge. The break-before-make driver of the first build had hidden the
+race behind its slow make. The gate now takes ``bottom_on``, which falls a few
+ns after the top plates open, and the same run gave 512.
+
+8 Comparator margin at code centres above mid-scale
+---------------------------------------------------
+
+The ramp inputs sit at code centres, half an LSB from each transition. In the
+eight-input ramp at tt the inputs at codes 700, 870 and 1020 now convert one
+code high, and at ff_hot the input at code 512 does (schematic, ``signoff sim``
+of ``ramp``, extracted comparator). Both rows still hold (1 LSB at most, 2 LSB
+at most). At the last decision for code 700 the residue between the top plates
+0.2 ns before the clock was +0.43 mV with the first build, which decided
+correctly, and +0.41 mV with the present CDAC, which decided wrongly. A trial
+run with the top-plate switches back at size 4 gave +0.44 mV and also decided
+wrongly. One comparator LSB there is
+0.86 mV. The decision threshold in the converter at that common mode (1.04 V)
+thus lies about half an LSB from zero, and a few microvolts of change in the
+CDAC move these codes. The comparator's own offset does not explain it. The
+offset testbench, which drives the inputs through 1 kOhm, gives 0.067 mV at
+both common modes on the extracted layout without mismatch (``signoff sim`` of
+``comparator_offset`` at tt with ``--samples 0``). The rest arises while the
+comparator decides on the floating top plates, and its cause has not been
+found yet. It will show in the model as a step of about half an LSB at code
+512 and must be measured there.
+
+9 Simulation time after the CDAC change
+---------------------------------------
+
+One convert run at ss_cold (vin_frac = 0.5, one thread) went from 332 CPU-s to
+101 CPU-s with the shared bootstrap, the plain drivers and the tied halves. The
+saving of each, and the profile, are in the note on the sampling switches and
+bottom-plate drivers, section 6. The conversion time at ss_cold is now 193 ns at
+VIN = VDD against 173 ns (``signoff sim`` of ``convert``, extracted comparator).
+The first decision comes 9 ns later, because the P drivers wake only after the
+shared bootstrap has discharged its gates.
+
+10 Whole-circuit rows after the CDAC change
+-------------------------------------------
+
+The table below gives the worst figure of each whole-circuit row after the
+change, from ``signoff sim`` of ``convert`` (three inputs at each corner),
+``ramp`` (eight inputs at tt, the two inputs beside code 512 at ss_cold and
+ff_hot) and ``testmode`` (tt, two samples), all on the schematic with the
+extracted comparator.
+
+================= ========== ======================= =======================
+Row               Limit      Worst                   Where
+================= ========== ======================= =======================
+function_typical  1 LSB      1 LSB                   tt, codes 700, 870, 1020
+function_corners  2 LSB      1 LSB                   ff_hot, code 512
+conversion_time   350 ns     193.0 ns                ss_cold, VIN = VDD
+cm_window         0.16666    0.12619                 ss_cold, VIN = VDD
+power             0.6 mW     0.1999 mW               tt, VIN = VDD/2
+vcmt_kick         10 mV      2.15 mV                 ff_hot, VIN = 0
+testmode_offset   1 LSB      0.41 LSB                tt, sample 1 of 2
+================= ========== ======================= =======================
+
+The function rows are discussed in section 8. Every convert run gave the ideal
+code (0, 512 and 1023), ten comparator clocks and at least 7.2 ns of settling
+before each clock.

@@ -1,36 +1,216 @@
 =============================================
-Sampling switch and bottom-plate driver
+Sampling switches and bottom-plate drivers
 =============================================
 
-1 Sampling switch
-=================
+1 P-side sampling network
+=========================
 
 1.1 Design
 ----------
 
-The sampling switch (``sample_switch``) is a CMOS transmission gate whose NMOS
-gate is bootstrapped to the input plus VDD while the switch conducts. A PMOS of
-the same width sits in parallel with its gate on ``onb``. It carries most of the
-current only near VDD, because at ss_cold a device whose source is at mid-rail
-is below threshold with an ordinary gate.
+Each of the 20 P-side bottom plates is connected to VIN by its own CMOS
+transmission gate. The NMOS gates of all 20 share one net, ``vin_gate``, which
+a single bootstrap circuit (``sample_boost``) drives to VIN plus k VDD while
+the plates track. The PMOS gates share ``bottom_onb``, which the same block
+drives from VDD to VSS. Sharing is possible because every P-side switch has VIN
+as its source, and with bottom-plate sampling the opening of these switches
+does not set the sampling instant. The top-plate switches have opened a few
+nanoseconds earlier. Each half keeps its own pass devices, so the plates are
+isolated from each other after sampling.
 
-While ``on`` is low, the bootstrap capacitor (a kit MIM cell) is charged to VDD
-between ``top`` and ``bottom``, and the pass gate is held at VSS. When ``on``
-rises, a PMOS connects ``top`` to the gate and an NMOS driven by the gate lifts
-``bottom`` to ``in``, so the gate settles at ``in`` plus about 0.9 VDD. A local
-inverter (``release``) derives the off phase from ``on``. Its slow falling edge
-keeps ``bottom`` grounded while the gate charges, and its rising edge arrives
-after ``on`` has already opened the connecting PMOS. The gate discharge path
-needs both ``onb`` and ``release``, so it never conducts while the connecting
-PMOS is closed. In steady state no gate oxide sees more than VDD. The NMOS that
-lifts ``bottom`` has a 2 um channel so that ``out`` follows ``in`` before the
-gate reaches its full boost.
+Both gate nets close on current-limited edges. A bottom plate that moves fast
+drags the top plates, which the top-plate switches already hold at VCMT. At
+1.98 V a step of VIN from VDD to 0 after code 1023 would otherwise move the P
+top plate by 0.5 V to 1 V, which puts more than 1.98 V across the top-plate
+switches. The closing runs in two steps, as in the first build:
 
-When the switch is off, the pass NMOS gate is at VSS and the pass PMOS gate at
-VDD, so ``out`` can be driven to either rail by a bottom-plate driver with ``in``
-anywhere from 0 V to VDD.
+1. When ``on`` rises, ``gate_p`` falls through a long pull-down (``Xpslow``,
+   l = 2 um), and ``gate_n`` rises through the slow connection ``Xslow``
+   (w = 0.84 um, l = 1 um) from the capacitor's upper plate, while ``Xclear``
+   holds the lower plate at VSS. ``gate_n`` settles near k VDD. The second
+   PMOS of the recharge path (``Xcharge_b``, gate on ``on``) keeps VDD from
+   topping up the capacitor during this step, so k is set by the capacitor
+   ratio alone.
+2. ``release`` falls slowly through a long device into a 7 um by 7 um MIM
+   load. When ``lifted`` flips, the fast connection ``Xconnect`` closes, a
+   feedback device pulls ``release`` down, ``Xclear`` lets go, and the
+   follower ``Xfollow`` (l = 2 um) lifts the lower plate to VIN. ``gate_n``
+   ends at VIN + k VDD. The capacitor ``Xlink_c`` between ``link`` and the
+   lower plate keeps the fast connection on while the lower plate rises.
+
+The opening must keep every device within 1.98 V while ``gate_n`` falls from up
+to 3.7 V. ``gate_p`` rises at once through ``Xopen``. The lower plate is pulled
+to VSS by ``Xclear`` slowly enough that ``gate_n`` follows the upper plate
+through the fast connection, again held on by ``Xlink_c``. Only once the lower
+plate is down does ``late``, a NOR of ``lifted`` and the lower plate, rise. It
+opens the fast connection through ``Xpreset``, and one gate later the guard
+stack discharges ``gate_n`` to VSS. The hold PMOS keeps the node under the
+guard at VDD while the switches conduct, so the guard holds no more than the
+boost across its channel.
+
+The capacitor recharges through ``Xcharge_a`` and ``Xcharge_b`` while ``on``
+is low. The shortest off phase is that of the test mode, where one decision
+leaves SAMPLE low for about 17 ns at tt, and the recharge is sized for it
+(section 1.6).
 
 1.2 Ports
+---------
+
+The subcircuit is ``sample_boost in on gate_n gate_p VDD VSS``, with the
+following ports.
+
+========= ======================================================================
+Port      Function
+========= ======================================================================
+in        VIN, the source of every P-side pass device
+on        High to conduct, ``bottom_on`` from the analog core
+gate_n    Gate of every P-side pass NMOS (``vin_gate`` in the CDAC level)
+gate_p    Gate of every P-side pass PMOS (``bottom_onb`` in the CDAC level)
+VDD, VSS  Supply
+========= ======================================================================
+
+The block holds 34 MOS devices, a 24 um by 24 um bootstrap capacitor, two small
+MIM capacitors and 2 fF of estimated wiring on each internal node. The
+CDAC level adds 50 fF of estimated wiring on ``vin_gate`` and 60 fF on
+``bottom_onb``.
+
+1.3 Instance sizes
+------------------
+
+The pass devices are written into the CDAC level by ``scripts/cdac_netlist.py``.
+Both pass devices of a half are 0.5 um wide per size step (l = 0.15 um), 14 um
+in all for each type. CBOOST, C8 and C7 have the same switch time constant,
+and the smaller halves use the minimum size. The table below gives the sizes.
+
+======================== ========= ========= ============= ==================
+Node                     Units     Pass size P driver      M driver
+======================== ========= ========= ============= ==================
+CBOOST A                 256       4         PMOS 6 um     tied to VREFT
+CBOOST B                 256       4         6             6
+C8 halves (2)            128 each  2         3             3
+C7 halves (2)            64 each   1         1.5           1.5
+C6 to C1 halves (12)     32 to 1   1         1             1
+C0A                      1         1         1             1
+C0B                      1         1         NMOS 0.5 um   tied to VREFB
+VCMT to P top plate      2048      8         none          none
+VCMT to M top plate      2048      8         none          none
+P to M top plate (two)   2048      4 each    none          none
+======================== ========= ========= ============= ==================
+
+1.4 Results
+-----------
+
+The figures below come from the schematic, run with the ``sample_switch``
+testbench (``signoff sim ... sample_switch``) at each corner. The testbench now
+holds the whole CDAC level with every capacitor in its mid state after
+sampling, and drives the phases through kit cells in the order of the analog
+core. The on-resistance is the drop from VIN to the charge-weighted
+bottom-plate voltage divided by the array current, on a 10 mV/ns ramp through
+VDD/2. The tracking error is the rms of every harmonic of the charge-weighted
+bottom-plate voltage over two periods of a 0.97 MHz sine of 0.944 VDD/2
+amplitude. The power is the VDD current of the CDAC level at 2 MS/s with 200 ns
+of tracking in each 500 ns cycle, which covers the shared bootstrap and the four
+top-plate switches. The gate drive is ``vin_gate`` minus VIN, and
+``boost_k_min`` is its smallest value over VIN = 0, VDD/2 - 0.1 V and VDD,
+divided by VDD.
+
+============================ ======= ======= ======= ===========
+Figure                       tt      ss_cold ff_hot  Budget
+============================ ======= ======= ======= ===========
+ron_ohm                      114.6   129.6   97.7    1000
+tracking_error_lsb           0.028   0.058   0.030   0.15
+bootstrap_power_uw           3.27    2.51    5.13    20
+gate_drive_vin0_v            1.658   1.509   1.802   none
+gate_drive_mid_v             1.623   1.482   1.756   none
+gate_drive_vdd_v             1.577   1.444   1.701   none
+boost_k_min                  0.876   0.891   0.859   0.85
+============================ ======= ======= ======= ===========
+
+1.5 Closing edge
+----------------
+
+The ``device_voltage`` testbench (section 5) holds the analog core through a
+step of VIN from VDD to 0 after code 1023 and from 0 to VDD after code 0. It
+prints the fastest slew of the charge-weighted P bottom-plate voltage and the
+largest excursion of the P top plate from VCMT, both counted from the moment
+the P drivers let go. The table below gives the figures of that testbench
+(``signoff sim ... device_voltage``, schematic, 1.98 V at every corner, and
+``--at vdd=1.8`` at tt and ``--at vdd=1.62`` at ss_cold).
+
+============================== ========= ========= ========= ========= =========
+Figure                         tt 1.98 V ss 1.98 V ff 1.98 V tt 1.8 V  ss 1.62 V
+============================== ========= ========= ========= ========= =========
+array_slew_v_per_ns            0.252     0.228     0.281     0.195     0.116
+top_excursion_v                0.096     0.098     0.085     0.087     0.073
+gate_drive_vin0_v              1.823     1.842     1.806     1.661     1.511
+gate_drive_vdd_v               1.728     1.757     1.695     1.572     1.442
+============================== ========= ========= ========= ========= =========
+
+The P bottom plates therefore slew at no more than 0.28 V/ns, and the top
+plates stay within 0.10 V of VCMT while the bottom plates move. In the same
+records ``bottom_on`` rises 5 ns (ff_hot), 6 ns (tt) and 13 ns (ss_cold) after
+``top_on``, and ``gate_n`` covers 95 % of its rise 10 ns to 21 ns, 12 ns to 25 ns
+and 20 ns to 43 ns after ``bottom_on``, the longer time for VIN = VDD. Tracking
+is complete well inside the 150 ns that 2 MS/s leaves.
+
+1.6 Tracking time
+-----------------
+
+The boost recharges only while the switches are off, so a tracking phase must
+not last longer than 1 ms. This allows any conversion rate down to 1 kS/s.
+After a longer pause of EX_CLK, in normal or test mode, the first conversion
+must be discarded. Its conversion phase recharges the bootstrap capacitor, and
+the next sample is valid. A reset is not a pause, because SAMPLE is held low in
+reset and every bootstrap capacitor charges then.
+
+The droop of the shared gate is measured with VIN at VDD, where the boosted
+nodes sit highest above the substrate and VDD. The on-resistance after 1 ms is
+measured with the ramp of section 1.4, and the drained and refreshed gate
+drives with VIN held at VDD/2. The table below gives the figures of the
+``sample_switch`` testbench (schematic) at each corner. A negative droop is a
+gate that rises slowly.
+
+============================================ ======= ======= ======= ======
+Figure                                       tt      ss_cold ff_hot  Budget
+============================================ ======= ======= ======= ======
+gate_droop_mv_per_us (VIN = VDD)             0.030   0.029   -0.365  none
+ron_after_pause_ohm (after 1 ms)             114.8   130.0   98.2    1000
+drive_after_pause_v (after 1 ms)             1.620   1.479   1.750   none
+drive_drained_v (after 100 ms)               1.380   1.292   1.238   none
+drive_refreshed_v (one 150 ns off phase)     1.618   1.478   1.750   none
+============================================ ======= ======= ======= ======
+
+The 1 ms limit is held by the project's own row ``tracking_hold``. In a copy
+of the ``testmode`` run deck at tt (sample 1, 100 ns test cycles, ``vin_gate``
+saved, run by hand) the gate drive at the 18 recorded sampling edges lay
+between 1.610 V and 1.618 V, so the recharge in one decision's off phase is
+complete to within 0.5 %.
+
+2 Top-plate switches
+====================
+
+2.1 Design
+----------
+
+The top-plate reset switches (VCMT to each top plate) and the two halves of the
+top-plate short keep one bootstrapped switch each (``sample_switch``), because
+they set the sampling instant and their sources differ. The switch is a CMOS
+transmission gate whose NMOS gate is bootstrapped to ``in`` plus k VDD while it
+conducts, with the two-step closing of the first build. Its boost is set near
+0.8 VDD rather than 0.9 VDD, so that the boost plus the largest excursion of a
+top plate from VCMT stays within 1.98 V at the highest-boost condition (ss
+capacitors at 1.98 V). The switch still conducts at ss_cold with VCMT = 0.81 V.
+
+The changes against the first build are the following. The hold PMOS keeps the
+node under the guard at VDD while the switch is on, with its gate on
+``release`` so that the node is never left floating. The discharge stack is
+ordered so that its floating middle node sits between the rails. ``release``
+falls through a long device whose gate is at VDD, in series with a minimum
+device gated by ``on``. ``Xlatch`` is weak, so that ``Xpreset`` opens the
+connection before the gate is discharged. The bootstrap capacitor is 0.8
+(size + 2) um by 4 um.
+
+2.2 Ports
 ---------
 
 The subcircuit is ``sample_switch in out on onb VDD VSS size=1``, with the
@@ -39,199 +219,290 @@ following ports.
 ========= ======================================================================
 Port      Function
 ========= ======================================================================
-in        Driven side: VIN for the bottom-plate switches, VCMT or a top plate
-out       Capacitor side
-on        High to conduct, from a kit ``sky130_fd_sc_hd__buf_2``
-onb       Complement of ``on``, from a kit ``sky130_fd_sc_hd__inv_2``
+in        Driven side: VCMT, or a top plate for the short
+out       Other side, a top plate
+on        High to conduct, ``top_on`` from a kit ``sky130_fd_sc_hd__buf_4``
+onb       Complement of ``on``, from a kit ``sky130_fd_sc_hd__inv_4``
 VDD, VSS  Supply
 size      Scale of the pass devices and the bootstrap capacitor (at least 1)
 ========= ======================================================================
 
-Both pass devices are 0.5 um wide per unit of ``size`` (l = 0.15 um). The
-bootstrap capacitor is a MIM plate of 3 (size + 2) um by 4 um, so that the fixed
-parasitics of the helper devices are covered at size 1.
-
-1.3 Instance sizes
-------------------
-
-Each bottom plate of the P side has one sampling switch and, on both sides, one
-driver. The sizes below give CBOOST, C8 and C7 the same switch time constant and
-use the minimum size below that.
-
-======================== ========= ============= ===========
-Node                     Units     sample_switch cdac_driver
-======================== ========= ============= ===========
-CBOOST halves (2)        256 each  4             6
-C8 halves (2)            128 each  2             3
-C7 halves (2)            64 each   1             1.5
-C6 halves (2)            32 each   1             1
-C5 to C2 halves (8)      16 to 2   1             1
-C1 halves (2)            1 each    1             1
-C0A, C0B                 1 each    1             1
-VCMT to P top plate      2048      4             none
-VCMT to M top plate      2048      4             none
-P top to M top plate     2048      4             none
-======================== ========= ============= ===========
-
-1.4 Results
+2.3 Results
 -----------
 
-The figures below come from the schematic, run with the ``sample_switch``
-testbench at each corner. The on-resistance is the drop from VIN to the
-charge-weighted bottom-plate voltage divided by the array current, on a
-10 mV/ns ramp through VDD/2. The tracking error is the rms of every harmonic of
-the charge-weighted bottom-plate voltage over two periods of a 0.97 MHz sine of
-0.944 VDD/2 amplitude. The power covers all 23 bootstrap circuits at 2 MS/s with
-200 ns of tracking in each 500 ns cycle.
+The reset switches are size 8 and the short halves size 4, twice the first
+build, which halves the holding resistance that the closing bottom plates see.
+The gate drive at the end of tracking, from the ``device_voltage`` record at
+1.98 V, is given below.
 
-============================ ======= ======= ======= ===========
-Figure                       tt      ss_cold ff_hot  Budget
-============================ ======= ======= ======= ===========
-ron_ohm                      112.7   126.3   96.3    1000
-tracking_error_lsb           0.033   0.048   0.032   0.15
-gate_droop_mv_per_us         0.40    0.28    0.90    none
-bootstrap_power_uw           3.9     3.0     6.4     20
-C0A gate drive at VIN = VDD  1.534 V 1.419 V 1.637 V none
-============================ ======= ======= ======= ===========
+===================================== ========= ========= ========= ===========
+Figure                                tt 1.98 V ss 1.98 V ff 1.98 V ss 1.62 V
+===================================== ========= ========= ========= ===========
+Reset switch, gate minus VCMT (V)     1.486     1.546     1.421     1.284
+Short half, gate minus top plate (V)  1.345     1.421     1.275     1.186
+===================================== ========= ========= ========= ===========
 
-1.5 Tracking time
------------------
+At the highest-boost condition the reset switch holds 1.546 V, and with the
+0.098 V excursion of section 1.5 its gate is at most 1.65 V above a top plate.
 
-The boost recharges only while the switch is off, so a tracking phase must not
-last longer than 1 ms. This allows any conversion rate down to 1 kS/s. After a
-longer pause of EX_CLK, in normal or test mode, the first conversion must be
-discarded. Its conversion phase recharges every bootstrap capacitor, and the
-next sample is valid. A reset is not a pause, because SAMPLE is held low in
-reset and every bootstrap capacitor charges then.
+3 Bottom-plate drivers
+======================
 
-The gate drive leaks away slowly while the switch is on. The droop rate is
-measured on the C0A switch (size 1, the smallest bootstrap capacitor) with VIN at
-VDD, where the boosted nodes sit highest above the substrate and VDD. The
-on-resistance after 1 ms is measured with the ramp of section 1.4, and the
-drained and refreshed gate drives with VIN held at VDD/2. A switch left on for
-100 ms has settled near its leakage balance, and at ss_cold its NMOS is then
-below threshold at mid-rail. The table below gives the figures of the
-``sample_switch`` testbench (schematic) at each corner.
-
-============================================ ======= ======= ======= ======
-Figure                                       tt      ss_cold ff_hot  Budget
-============================================ ======= ======= ======= ======
-gate_droop_mv_per_us (VIN = VDD)             0.40    0.28    0.90    none
-ron_after_pause_ohm (after 1 ms)             118.4   133.9   105.2   1000
-C0A gate drive after 1 ms (V)                1.479   1.381   1.479   none
-drive_drained_v (after 100 ms)               0.636   0.400   0.849   none
-drive_refreshed_v (one 150 ns off phase)     1.547   1.430   1.653   none
-============================================ ======= ======= ======= ======
-
-The 1 ms limit is held by the project's own row ``tracking_hold`` in the
-sign-off configuration. The first conversion of the whole circuit after a pause
-longer than 1 ms is not simulated, because the pause takes too many time steps
-at the transient step of the conversion testbenches. It is listed as open.
-
-2 Bottom-plate driver
-=====================
-
-2.1 Design
+3.1 Design
 ----------
 
-The bottom-plate driver (``cdac_driver``) is an inverter between the reference
-rails. The output PMOS has its source on VREFT and its well on VDD, and the
-output NMOS has its source on VREFB. The PMOS gate is a NAND of ``d``, ``en``
-and a signal that reports the NMOS gate low, and the NMOS gate is a NOR of ``d``,
-the inverse of ``en`` and a signal that reports the PMOS gate high. Each output
-device can therefore turn on only after the other gate has reached its off rail.
-The sensing inverters are skewed so that each reports off only near its rail.
-The series stacks of the NAND and NOR turn the output devices on slowly, while
-their parallel devices turn them off quickly. With ``en`` low both output
-devices are off and the sampling switch can drive ``bottom``.
+Every driver now inverts, so the kit cell in front of each driver is an
+``inv_1`` where it was a ``buf_1`` and the reverse, and the M-side C0A takes a
+``nor2_1`` in place of the ``or2_1``. The logic levels at the CDAC are
+unchanged.
 
-2.2 Ports
+The P-side driver (``cdac_driver``) is a clocked inverter between VREFT and
+VREFB. Its PMOS stack is an enable device on ``enb`` at the output and a data
+device on ``d`` at VREFT, and its NMOS stack is the mirror. Each stacked device
+is twice as wide as the output device of the first build, so the series
+resistance is kept. While ``drive_en`` is low both stacks are off and the pass
+devices drive the bottom plate. With the enable devices at the output, a data
+device that is off leaves its inner node at the output's level, and the
+enable edge that follows pushes that node towards mid-rail rather than beyond a
+rail.
+
+The M-side driver is a plain inverter of two kit devices, written into the CDAC
+level by the script. Halves that only ever sit at one rail keep no more than
+they need. M-side CBOOST A is tied to VREFT and M-side C0B
+to VREFB. P-side CBOOST A samples VIN and then only goes to VREFT, so its
+driver is one 6 um PMOS gated by ``drive_enb``, and P-side C0B is driven by one
+0.5 um NMOS gated by ``drive_en``. The top-plate totals are unchanged, because
+only bottom plates are tied.
+
+3.2 Ports
 ---------
 
-The subcircuit is ``cdac_driver bottom d en VREFT VREFB VDD VSS size=1``, with
-the following ports.
+The subcircuit is ``cdac_driver bottom d en enb VREFT VREFB VDD VSS size=1``,
+with the following ports.
 
 ========= ======================================================================
 Port      Function
 ========= ======================================================================
 bottom    Bottom plate of one capacitor
-d         High for VREFT, low for VREFB, from a kit ``sky130_fd_sc_hd__buf_1``
-en        High to drive, low to release ``bottom``, from a kit ``buf_1``
-VREFT     Source of the output PMOS (VDD in this product)
-VREFB     Source of the output NMOS (VSS in this product)
-VDD, VSS  Supply of the logic, wells and substrate
-size      Scale of the output devices (at least 1)
+d         Low for VREFT, high for VREFB, from a kit ``inv_1`` or ``buf_1``
+en        High to drive, ``drive_en`` from a kit ``buf_1``
+enb       Low to drive, ``drive_enb`` from a kit ``inv_1``
+VREFT     Source of the PMOS stack (VDD in this product)
+VREFB     Source of the NMOS stack (VSS in this product)
+VDD, VSS  Wells and substrate
+size      Scale of the devices (at least 1), 2 um PMOS and 1 um NMOS per step
 ========= ======================================================================
 
-The output PMOS is 1.0 um and the NMOS 0.5 um wide per unit of ``size``
-(l = 0.15 um). The logic has fixed sizes, chosen for the size 6 driver.
-
-2.3 Results
+3.3 Results
 -----------
 
-The ``cdac_driver`` testbench steps the drivers of one CBOOST half and both C8
-halves together (512 units) onto a top plate that also carries the other CBOOST
-half and a lumped 256 units of C7 to C0B on drivers held still, and Cx of 1024
-units to VSS. It steps ``d`` up and back down. The settling time runs from the
-``d`` edge to the top plate staying within 0.25 of a comparator LSB (VDD/8192)
-of its final value, and the worse direction is printed. The figures below come
-from the schematic.
+The ``cdac_driver`` testbench steps the drivers of CBOOST B and both C8 halves
+together (512 units) onto a top plate that also carries CBOOST A on its single
+PMOS, a lumped 256 units of C7 to C0B on a driver held at VREFB, and Cx of 1024
+units to VSS. The settling time runs from the driver input edge to the top
+plate staying within 0.25 of a comparator LSB (VDD/8192) of its final value,
+and the worse direction is printed. The figures below come from the schematic.
 
 ============ ======= ======= ======= ========
 Figure       tt      ss_cold ff_hot  Budget
 ============ ======= ======= ======= ========
-settle_ns    3.08    5.36    2.02    13
-overshoot_mv 6.7     9.9     5.5     none
+settle_ns    2.74    4.85    1.76    13
+overshoot_mv 6.4     10.2    3.5     none
 ============ ======= ======= ======= ========
 
-The overshoot appears on the falling step. The held bottom plates are kicked by
-the top plate and their drivers pull them back, which moves the top plate past
-its final value for a few nanoseconds.
+4 Phases in the analog core
+===========================
 
-3 Testbench conditions
+The analog core orders the phases with kit cells as follows.
+
+================================= =============================================
+Event                             Timing
+================================= =============================================
+Top-plate switches close          with SAMPLE
+P drivers let go                  4 ns (ff_hot) to 11 ns (ss_cold) later
+Bottom switches start to close    once both enables are off (``and3b``)
+Top-plate switches open           with SAMPLE, the sampling instant
+Bottom switches start to open     a few ns later
+P drivers wake                    after a second loaded delay cell
+================================= =============================================
+
+The drivers hold the bottom plates until the top plates have settled near
+VCMT. A plate that floats while its top plate still moves is pushed beyond a
+rail, by up to 0.25 V at 1.98 V. The logic returns the array to its mid state
+when SAMPLE rises, so the held P plates move to the mid state first, which
+halves the charge that the pass devices must then move. The enables come from
+small kit cells (``buf_1``, ``inv_1``), whose slow edges send the channel charge
+of the enable devices to the rails rather than onto the one-unit plates.
+
+The ``device_voltage`` testbench checks the break before make. At closing, the
+P drivers must be off (enables within 10 % of VDD of their rails) before either
+pass gate leaves the 20 % band at its off rail, and at opening the pass gates
+must be back in that band before the drivers wake. The smallest margins at
+1.98 V were 0.40 ns, 0.36 ns and 0.34 ns at closing and 1.16 ns, 1.33 ns and
+0.83 ns at opening (tt, ss and ff, ``signoff sim ... device_voltage``).
+
+5 Device voltages
+=================
+
+The project's own row ``device_voltage`` holds the largest voltage across any
+MOS device to 1.98 V. Its testbench runs the analog core through the two worst
+steps of VIN between samples, VDD to 0 after code 1023 and 0 to VDD after code
+0. Each of those codes is reached as a conversion reaches it, one capacitor
+pair per decision 17 ns apart with CBOOST beside C8, and the comparator is
+idle. ``scripts/device_voltage.py`` reads a record of every node and walks the
+netlist to every kit MOS device of the project's own cells. The devices inside
+kit standard cells are not counted, because the kit's netlists carry no
+junction areas, so the node between two series devices of a cell floats and
+rings in the simulation (a ``nor2_1`` read 4.8 V under the trapezoidal rule).
+Those cells switch between the rails. The boost is largest with high
+capacitors at the top of the supply range, so every corner runs at 1.98 V. The
+testbench integrates with gear, because the trapezoidal rule rang on the small
+nodes of the drivers and read 2.20 V where gear reads 2.09 V (tt, 1.98 V).
+
+The row is not met, and it is listed as open with its figure. The table below
+gives the largest voltage of each group of devices (``signoff sim ...
+device_voltage`` at each corner, 1.98 V, schematic with the extracted
+comparator).
+
+======================= ========= ========= ========= ==================================
+Group                   tt 1.98 V ss 1.98 V ff 1.98 V Worst device, pair and moment
+======================= ========= ========= ========= ==================================
+Shared bootstrap        2.056     2.073     2.061     charge PMOS, kick NMOS as tracking starts
+Pass devices            2.089     2.084     2.088     C7A pass NMOS, gate-drain at the MSB step
+Top-plate switches      2.075     2.134     2.061     kick and connect devices as tracking starts
+P drivers               2.088     2.082     2.103     CBOOST A pull-up as tracking starts
+M drivers               2.062     2.073     2.050     inverter input edges
+Comparator (extracted)  2.016     2.017     2.028     latch
+VCM buffer              1.354     1.303     1.392
+======================= ========= ========= ========= ==================================
+
+Every value above 1.98 V is an edge overshoot of at most 0.15 V past a rail,
+lasting about a nanosecond, on a device that holds the full supply. These
+are stated as exceptions:
+
+- Bottom plates held at a rail are pushed up to 0.11 V beyond it when the MSB
+  step (CBOOST B with both C8 halves) moves the top plate, until their
+  drivers pull them back. Their off pass NMOS and off driver device then see
+  up to 2.09 V gate to drain. The kick is set by the ratio of the driver time
+  constants, which are equal by design so that every step settles alike.
+- As tracking starts, the drivers let go and the switches close, and the
+  nodes of the top-plate switches, the shared bootstrap and the P-side
+  CBOOST A pull-up see up to 0.15 V of overshoot from the edges of the kit
+  cells in front of them and from their own inverters (2.13 V on the kick NMOS
+  of the P top-plate switch at ss, 1.98 V).
+- The extracted comparator's latch nodes overshoot VDD by up to 0.05 V as it
+  resolves.
+
+6 Simulation time
+=================
+
+One whole-circuit convert run at ss_cold (``signoff sim signoff/annex_dial.toml
+convert --corner ss_cold --at vin_frac=0.5``, one thread, timed with
+``/usr/bin/time -v``) took 332 CPU-s with the first build and 101 CPU-s with the
+present one, on the same machine. The second run simulates the extracted
+comparator, the first the schematic. The CDAC level went from 1,250 MOS devices
+to 354, and the analog core from 1,561 to 631 (both with the schematic
+comparator).
+
+Each lever was timed on copies of one run deck with ``rusage all`` (ngspice
+alone, one thread), edited for each lever. The deck came from an earlier
+revision, which differs from the present one only in the recharge devices of
+the bootstrap and in the gate in front of M-side C0A. The table below gives
+the figures.
+
+======================== ======= ========= ========= ======== ====== ==========
+Netlist                  CDAC    Equations Analysis  Load     Factor Points
+                         MOS               (s)       (s)      (s)    (rejected)
+======================== ======= ========= ========= ======== ====== ==========
+First build              1,250   8,731     336       210      81     8,669 (2,642)
+A, shared bootstrap      1,052   7,576     254       163      56     8,762 (2,717)
+A and B, plain drivers   364     3,812     80        51       18     8,562 (2,620)
+A, B and C, tied halves  354     3,756     84        55       18     8,700 (2,685)
+======================== ======= ========= ========= ======== ====== ==========
+
+The shared bootstrap saved about 80 s and the plain drivers about 170 s. Tying
+the one-rail halves removed 10 devices and 56 equations, a saving below the
+spread between runs, which here comes from the number of time points. About
+30 % of the time points are still rejected, as before the change. Their cause
+was not pursued, because the run is well inside its budget.
+
+7 Testbench conditions
 ======================
 
-Both testbenches drive every control through the kit cells named above from
-sources with 100 ps edges, and feed every supply from ``vdd``. VIN reaches the
-bottom plates through 100 ohm, and VCMT is a VDD/2 source behind 100 ohm (an
-estimate of the buffer output). Each bottom plate carries 0.1 fF per unit to
-substrate and each top plate 50 fF of comparator input and wiring, both
-estimated parasitics. The kit's MIM model ignores ``mult`` in ngspice, so the
-testbenches set the unit count of each capacitor with ``m`` on the kit cell.
+Every testbench drives each control through kit cells from sources with 100 ps
+edges, and feeds every supply from ``vdd``. In the ``sample_switch`` and
+``cdac_driver`` testbenches VIN reaches the bottom plates through 100 ohm, and
+VCMT is a VDD/2 source behind 100 ohm (an estimate of the buffer output). The
+``device_voltage`` testbench holds the whole analog core with its own VCM buffer
+and records from 120 ns, after the first tracking phase from the operating
+point, with time steps of at most 0.2 ns. Each bottom plate carries 0.1 fF per
+unit to substrate and each top plate 50 fF of comparator input and wiring, both
+estimated parasitics. The kit's MIM model ignores ``mult`` in ngspice, so every
+instance that means N cells carries ``m=N``.
 
-The following were not run or are not measured by a testbench:
+The following were not run.
 
-- Edge overshoot beyond VDD on the gate oxides. It was examined in throwaway
-  decks only and is not printed by the ``sample_switch`` testbench, which leaves
-  the bottom plates floating while the switches are off.
-- Break-before-make of the driver. It was examined in throwaway decks only
-  (gate waveforms against the device thresholds) and is not printed.
-- The order of the top-plate and bottom-plate openings in the 2 MS/s run was
-  examined in a throwaway deck only.
-- Extracted parasitics, mismatch and the crossing corners.
+- The ``device_voltage`` testbench at the crossing corners and with mismatch.
+- The first conversion after a pause of EX_CLK longer than 1 ms, on the whole
+  circuit.
+- Extracted parasitics of the switches, the bootstrap and the drivers.
 
-4 Design notes
+8 Design notes
 ==============
 
-The charge PMOS first had l = 0.15 um. In the on state its gate sits at the
-boosted level and its drain above VDD, and its subthreshold leakage drained the
-boost. The ``sample_switch`` testbench at ff_hot printed 68 mV/us of gate
-droop (schematic, first revision). A 0.5 um channel fixed it.
+Unless a note names another run, its figures come from hand runs of the
+``device_voltage`` testbench deck on earlier revisions, at ff_hot or at ss and
+-40 C with 1.98 V, on the schematic.
 
-The first bootstrap discharged the gate and grounded ``bottom`` on ``onb``. At
-turn-on ``bottom`` floated while the gate charged and was pulled below VSS, and
-a fast lift of ``bottom`` took the gate to ``in`` plus VDD while ``out`` still sat
-at the opposite rail. At turn-off ``onb`` leads ``on`` through the kit cells, so
-the gate was discharged through the still-closed connecting PMOS, which drained
-the bootstrap capacitor and put more than VDD across the charge PMOS. The local
-``release`` inverter, the two-device discharge stack and the 2 um lift device
-fixed all three.
+The charge PMOS of the first build had l = 0.15 um and drained the boost
+through its subthreshold leakage (68 mV/us at ff_hot). A 0.5 um channel fixed
+it. The shared bootstrap repeated the fault with its new recharge PMOS at
+l = 0.15 um: 18.4 mV/us of droop and 244 ohm after 1 ms at ff_hot
+(``sample_switch`` testbench, earlier revision). A 0.5 um channel gives
+-0.37 mV/us and 98 ohm.
 
-With the discharge device on ``release`` alone, its slow fall kept the discharge
-path open while the connecting PMOS charged the gate. The C0A gate drive at VIN
-= VDD fell to 1.26 V (schematic, ``sample_switch`` testbench, tt, earlier
-revision). Gating the discharge with both ``onb`` and ``release`` restored
-1.534 V.
+Gates that close in one charge share, as in the first build, are too fast for
+a shared gate. In hand runs with a lumped P array, the top-plate switches of the
+first build and the gates stepped within 1 ns, a step from code 1023 took the
+P top plate 0.50 V below VCMT (ss, -40 C, 1.98 V). Both gates ramped together
+over 20 ns still gave 0.30 V, because the pass device that sees the plate as
+its drain turns on with a square law. The slow first step, the delayed second
+step, the slow ``gate_p`` fall and the size 8 reset switches bring the
+excursion to 0.10 V.
+
+With one slow connection, ``gate_n`` could not follow the upper plate when the
+lower plate was grounded at the opening, and 2.3 V appeared between
+``gate_n`` and the lower plate. The fast connection, held on by ``Xlink_c``
+while the lower plate falls, and the NOR that waits for the lower plate before
+the discharge, fixed it. A latch device in series with a PMOS did the same job
+first, and left its middle node floating 0.3 V below VSS.
+
+A long-channel device gated directly by ``on`` coupled the edge of ``on`` into
+``release`` through its channel and took the node 0.68 V below VSS. Every slow
+edge is now made by a minimum device in series with a long device whose gate
+is at VDD.
+
+With 1 um recharge devices the shared gate lost charge in every short off
+phase of the test mode. Its drive at the sampling edges of the ``testmode`` run
+at tt fell from 1.618 V to 1.540 V within five cycles (hand analysis of a copy
+of that run deck, earlier revision). With 4 um devices it stays within 8 mV of
+the first edge.
+
+A feedback device that snaps ``release`` low held it low against the pull-up at
+the opening and kept the switches on through the conversion. It is now gated
+by ``on``.
+
+With the enable devices at the rails, the inner node of a stack whose data
+device was off floated and was pushed 0.4 V beyond a rail by the enable edge.
+The enable devices now sit at the output. With ``buf_8`` and ``inv_8`` on the
+enables, the fast edge put the channel charge of the enable devices onto the
+one-unit plates and took them 0.22 V beyond a rail. The enables now come from
+``buf_1`` and ``inv_1``.
+
+With the P drivers released together with the top-plate switches, the top
+plates were still moving when the bottom plates floated, and plates at a rail
+were pushed up to 0.25 V beyond it at 1.98 V. The drivers now let go only once
+the top plates have settled, and the bottom switches wait for both enables.
 
 The kit's ``mult`` parameter does nothing in ngspice for the MIM and MOS models,
 so a capacitor written with ``mult=256`` simulates as one unit. The blocks size
