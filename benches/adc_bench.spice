@@ -4,6 +4,10 @@
 
 .include ../circuits/adc_core.spice
 
+* Trapezoidal integration, because gear took 412 s of analysis against 281 s
+* for the same convert run and code at ss_cold
+.options method=trap
+
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -25,6 +25,13 @@ R1 gate low 1k
 .ends
 Xone a b g vdd 0 pair
 Xtwo c d h vdd 0 pair
+Xbuffer g 0 0 vdd vdd h sky130_fd_sc_hd__inv_1
+"""
+
+KIT_CELL = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
 """
 
 
@@ -140,9 +147,16 @@ class Worst(unittest.TestCase):
 
     def test_ground_and_ports_map_to_parent_nets(self):
         cells, top = device_voltage.read_netlist([NETLIST])
-        found = {path: nodes for path, _, nodes in device_voltage.devices(cells, top)}
+        found = {path: nodes for path, _, nodes in device_voltage.devices(cells, top)[0]}
         self.assertEqual(found["xone.xpass"], {"d": "b", "g": "g", "s": "a", "b": "0"})
         self.assertEqual(found["xtwo.xpull"], {"d": "d", "g": "xtwo.low", "s": "vdd", "b": "vdd"})
+
+
+    def test_standard_cells_not_counted(self):
+        cells, top = device_voltage.read_netlist([KIT_CELL, NETLIST])
+        found, skipped = device_voltage.devices(cells, top)
+        self.assertEqual(sorted(path for path, _, _ in found), ["xone.xpass", "xone.xpull", "xtwo.xpass", "xtwo.xpull"])
+        self.assertEqual(skipped, 1)
 
 
 # ----------------------------------------------------------------------------
