@@ -159,8 +159,10 @@ crossing_convert: crossing_check $(COSIM) netlists
 crossing_pause: $(COSIM) netlists
 	@$(MAKE) --no-print-directory $(CROSSING_LOGS)/tracking_pause.ss_cold.log
 
-# The log is named BENCH.CORNER.log. A run that exits non-zero or leaves out
-# one of its figures stops the target, and its log is kept for reading.
+# The log is named BENCH.CORNER.log. signoff sim also exits non-zero on a
+# missed row, which the crossings must record rather than stop at, so only a
+# run that leaves out one of its figures stops the target. Its log is kept
+# for reading.
 crossing_bench  = $(basename $*)
 crossing_corner = $(patsubst .%,%,$(suffix $*))
 
@@ -169,7 +171,7 @@ $(CROSSING_LOGS)/%.log: crossing_force
 	@mkdir -p $(CROSSING_LOGS)
 	signoff sim $(CROSSINGS) $(crossing_bench) --corner $(crossing_corner) -j $(CROSSING_JOBS) \
 		--out $(CROSSING_LOGS)/$* $(options.$(crossing_bench)) > $@ 2>&1 \
-		|| { tail -20 $@; echo "crossings: $(crossing_bench) at $(crossing_corner) failed, see $@"; exit 1; }
+		|| echo "crossings: $(crossing_bench) at $(crossing_corner) missed a row or failed, see $@"
 	@for figure in $(figures.$(crossing_bench)); do \
 		grep -Eq "[ :,]$$figure=[-+]?[0-9.]" $@ \
 			|| { echo "crossings: $(crossing_bench) at $(crossing_corner) printed no $$figure, see $@"; exit 1; }; \
