@@ -138,7 +138,7 @@ figures.tracking_pause    := tracking_short_us tracking_long_ms code_error_short
                              drive_top_short_v drive_top_discarded_v drive_top_valid_v
 
 options.convert        := --at vin_frac=0.5
-options.tracking_pause := --at vin_frac=0.5
+options.tracking_pause := --at vin_frac=0.50048828125
 
 CROSSING_BLOCK_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_LOGS)/$(bench).$(corner).log))
 

@@ -19,8 +19,8 @@ ETOP  drive_top  0 xcore.xdac.xtp.gate  vcmt 1
 * Conditions
 * ----------------------------------------------------------------------------
 
-.param vin_frac    = 0.5
-.param vin_late    = 0.25
+.param vin_frac    = 0.50048828125
+.param vin_late    = 0.25048828125
 .param tm          = 0
 .param tcode       = 0
 .param period      = 500n
@@ -39,11 +39,13 @@ ETOP  drive_top  0 xcore.xdac.xtp.gate  vcmt 1
 
 .csparam supply = {vdd}
 
-* VIN moves halfway through the long pause. The P bottom plates follow it and
-* kick the top plates, which only the drained top-plate switches can restore,
-* so the first conversion after the pause shows what the discard rule guards.
-.param vin_move = {edge_short + pause_long / 2}
-VIN  vin_src 0 pwl(0 {vin_frac * vdd} {vin_move} {vin_frac * vdd} {vin_move + 1u} {vin_late * vdd})
+* VIN moves from the centre of code 512 to that of code 256 150 ns before the
+* first sampling edge after the long pause, the shortest tracking phase at
+* 2 MS/s. The P bottom plates follow it and kick the top plates, which only
+* the drained top-plate switches can restore, so that conversion shows what
+* the discard rule guards.
+.param vin_move = {edge_discarded - 150n}
+VIN  vin_src 0 pwl(0 {vin_frac * vdd} {vin_move} {vin_frac * vdd} {vin_move + 2n} {vin_late * vdd})
 VRST rst_src 0 pwl(0 0 60n 0 60.1n {vdd})
 VCLK clk_src 0 pwl(0 0
 + {edge_reset}     0 {edge_reset + 0.1n}     {vdd} {edge_reset + period / 2}     {vdd} {edge_reset + period / 2 + 0.1n}     0

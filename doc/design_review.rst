@@ -105,8 +105,8 @@ names the bench or run that shows it.
        test-mode search takes 20.
      - major
      - Budget kept in CPU-minutes. The ramp runs each input as its own run,
-       the test mode runs a 100 ns EX_CLK period and a 12-step search around
-       mid-scale, and the CPU time of one conversion is measured.
+       the test mode runs a 100 ns EX_CLK period and a short search around
+       mid-scale (item 15), and the CPU time of one conversion is measured.
      - .ci/run prints its elapsed time; the README records the CPU time of one
        conversion
    * - 10
@@ -164,3 +164,188 @@ the two cases below. Each was checked against the design as built.
      - the project's own row vcmt_kick on convert (vcmt_error_mv, at most
        10 mV at every corner); cm_window; vcm_buffer_settle; model, not built
        yet
+
+3 Review of the first landing
+=============================
+
+The first landing, which converted on the schematic at every corner, was
+reviewed by running its CI and the first command of its README in a fresh
+clone with an empty HOME, by reading its netlists and testbenches, by plotting
+the records of its convert runs at ss_cold and by profiling one whole-circuit
+run with ngspice's ``rusage``. The cases below were found. Items 11 to 17
+continue the numbering of the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - One whole-circuit conversion cost 214 CPU-s at tt on one thread, about
+       2.4 times the 1.5 CPU-minutes that the CI budget allows. The time went
+       into expanding and loading 1,573 MOS devices, 1,250 of them in the
+       CDAC's 40 break-before-make drivers and 24 bootstrapped switches, and
+       into 28 % rejected time points. All of CI took 225 CPU-minutes, close
+       to the 120-minute limit of a 2-core machine.
+     - major
+     - One bootstrap drives the pass gates of all twenty P bottom-plate
+       switches, the drivers are a tri-state inverter on the P side and an
+       inverter on the M side, and the halves that only ever sit at one rail
+       are tied to it. The CDAC level went from 1,250 to 354 MOS devices and
+       the convert run at ss_cold from 332 to 101 CPU-s. The comparator offset
+       testbench finds its trip by bisection (117 CPU-s for its twenty samples
+       at tt, against 491 for the ramp), and the ramp stops 10 ns after the
+       latest DONE that the limit allows.
+     - CPU time of the convert run at ss_cold and of .ci/run, both in the
+       README
+   * - 12
+     - The whole-circuit runs did not set num_threads=1, so ngspice loaded
+       devices on several threads and parallel runs oversubscribed the cores.
+     - minor
+     - ``set num_threads=1`` is given once, in the ``[spice]`` section of each
+       configuration.
+     - CPU time against wall time of .ci/run
+   * - 13
+     - The shared whole-circuit deck set trapezoidal integration after the
+       configuration's header had set gear, and the later line won, so the
+       configuration's setting was dead for those testbenches and misled a
+       reader.
+     - minor
+     - Trapezoidal integration is set once, in the configuration, for every
+       testbench. Gear took 412 s of analysis and trapezoidal 281 s for the
+       same convert run at ss_cold, with the same code, and the block
+       testbenches gave the same figures with both.
+     - doc/notes/integration.rst, section 5
+   * - 14
+     - The power row reads the supply and reference currents of the
+       transistor circuit only. The SAR logic in d_cosim draws nothing there,
+       so 0.191 mW leaves out the logic.
+     - minor
+     - The README says so beside the figure. The logic's power comes with its
+       flow, and the datasheet will give the sum.
+     - README power line; the flow's power figure, not built yet
+   * - 15
+     - The test-mode testbench ran 24 whole-circuit test cycles in each of its
+       two samples, 670 s and 712 s, the longest runs of CI and its critical
+       path.
+     - minor
+     - The search takes nine steps over 8 LSB either side of mid-scale, a
+       resolution of 1/32 LSB, in place of twelve over 32 LSB, so each sample
+       runs 18 test cycles instead of 24.
+     - testmode run time in the CI log
+   * - 16
+     - The README's first command, ``make convert VIN=0.9 CORNER=tt TEMP=27``,
+       printed its code and then stopped with an error, because signoff read
+       vcmt_error_mv (0.18 mV at that input) as a figure that lacks its
+       unit's prefix. CI passed only because its worst value looked
+       plausible.
+     - major
+     - The convert testbench declares the figure as printed in its own unit
+       (``as_printed``), and every command of the README was run once in a
+       fresh clone before it was written down.
+     - the README's commands, each run once in a fresh clone
+   * - 17
+     - Device voltages, which signoff does not check. At ff_hot a whole-circuit
+       convert with VIN = VDD after a 0 V sample put 2.28 V across the gate
+       oxide of a bootstrap device as the bottom switches opened, 2.21 V
+       across a top-plate pass device after reset and 2.15 V across the
+       CBOOST A pass device at the sampling edge. A release inverter's PMOS
+       saw 2.40 V drain-source, and the guard NMOS of each discharge path
+       held VDD plus a threshold (2.40 V) drain-source for the whole tracking
+       phase at VIN = VDD, against the 1.98 V that the supply range allows a
+       1.8 V device.
+     - major
+     - The node between the guard and the discharge device is held at VDD
+       while a switch is on. The P bottom-plate switches close on
+       current-limited edges, so the top plates stay within 0.10 V of VCMT,
+       and the top-plate switches boost to about 0.78 VDD. What remains are
+       edge overshoots of up to 0.15 V past a rail on devices that hold the
+       full supply, 2.13 V at worst at 1.98 V. They are stated as exceptions,
+       and the row is listed as open with its figure.
+     - the project's own row device_voltage, at every corner
+
+4 Review of the change to the sampling switches and drivers
+===========================================================
+
+The change that answers item 11 (one bootstrap for the P bottom-plate
+switches, plain drivers, halves tied to their rail, device voltages held to
+1.98 V) was reviewed before it was built, with only the specification, the
+plan and the change in hand. The review worked the cases by hand and with
+single-device runs on the kit's models, and gave the findings below. It
+found the tied halves, the P and M top-plate totals, the common-mode window,
+the settling of the largest step, the break-before-make of the tri-state
+drivers and the power sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - With the top-plate switches already closed, a step of VIN from VDD to 0
+       after code 1023 drags the P top plate by 0.5 V to 1 V at ff_hot,
+       because the pass PMOS snaps on with its kit-cell edge and the first
+       charge share of the bootstrap lifts the pass NMOS gates at once. The
+       top-plate switches then see up to 2.57 V gate to drain.
+     - major
+     - Both halves of every P switch close on current-limited edges. The
+       bottom plates slew at most 0.28 V/ns and the P top plate stays within
+       0.10 V of VCMT, at every corner at 1.98 V.
+     - device_voltage testbench (array_slew_v_per_ns, top_excursion_v) and
+       its row
+   * - 19
+     - The change's CPU estimate did not follow from its device count, since
+       factoring and rejected time points also cost time, and the run table
+       at 180 CPU-s a conversion still summed to 206 CPU-minutes.
+     - major
+     - The saving is measured rather than estimated: the convert run at
+       ss_cold takes 101 CPU-s, and the CI total comes from the final run.
+     - README, CPU time of the convert run and of .ci/run
+   * - 20
+     - With a 0.6 pF bootstrap capacitor and the real gate load at ss_cold, the
+       boost falls from 0.90 VDD at VIN = 0 to 0.81 VDD at VIN = VDD, below
+       the 0.85 intended.
+     - minor
+     - The boost is defined as its smallest value over VIN, and the
+       capacitor is 24 um by 24 um. The smallest boost is 0.891 at ss_cold.
+     - sample_switch testbench (boost_k_min)
+   * - 21
+     - The boost is largest with high capacitors at 1.98 V, which none of the
+       three corners combines, so a device-voltage row at ff_hot alone misses
+       the worst case.
+     - minor
+     - The row runs every corner at 1.98 V.
+     - device_voltage row
+   * - 22
+     - The bootstrap recharges only while the switches are off, which in test
+       mode is one decision of about 35 ns, not the 150 ns of a conversion.
+     - minor
+     - The recharge path is sized for a 20 ns off phase. In a test-mode run
+       at tt the shared gate reached 1.610 V to 1.618 V at every sampling
+       edge.
+     - testmode_offset
+   * - 23
+     - If reset left the switches tracking, the bootstrap capacitor would
+       still be empty at the first sample and the P plates would not track a
+       mid-rail input at ss_cold.
+     - minor
+     - None needed. The logic holds SAMPLE low in reset, so every bootstrap
+       capacitor charges before the first tracking phase.
+     - ramp, whose conversion is the first after reset, at every corner
+   * - 24
+     - A step from VDD to 0 after code 1023 kicks VCMT with 5.7 pC at ss_cold
+       and 7.0 pC with high capacitors at 1.98 V, more than the 5.4 pC of
+       the plan.
+     - minor
+     - The buffer is judged on the real kick. The convert testbench samples
+       after the opposite input at every corner, and the buffer testbench was
+       run at the crossing with high capacitors at 1.98 V.
+     - vcmt_kick; vcm_buffer_settle at the crossing corners
