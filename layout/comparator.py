@@ -97,6 +97,11 @@ def gate_contact(x, y, metal=True):
         mcon(x, y)
 
 
+def gate_via(x, y):
+    gate_contact(x, y)
+    via1(x, y)
+
+
 # Contacted strip from y1 to y2, with met1 over all of it (metal True) or over
 # the windows that metal lists
 def column(x, y1, y2, metal):
@@ -459,10 +464,8 @@ def joined(x, y_low, y_high):
 # NOR latch, hold side: PMOS VDD outp holdup dec hold, NMOS VSS outp hold dec VSS
 p, n, g = logic_gate(-5580, -5580, 2000, 500, [150, 150], [290, 700, 500], [290, 700, 290],
                      [False, None, True], [False, True, False])
-gate_contact(g[0], Y_IN)
-via1(g[0], Y_IN)
-gate_contact(g[1], Y_DEC)
-via1(g[1], Y_DEC)
+gate_via(g[0], Y_IN)
+gate_via(g[1], Y_DEC)
 joined(p[2], Y_LOGP + 1000, Y_JOIN + 145)
 joined(n[1], Y_JOIN - 145, Y_LOGN + 250)
 wire("met1", n[1], Y_JOIN, p[2], Y_JOIN, 290)
@@ -481,8 +484,7 @@ gate_contact(g[0], Y_JOIN)
 p, n, g = logic_gate(-2230, -2230, 1000, 500, [150], [500, 290], [500, 290], [True, False], [True, False])
 joined(p[0], Y_LOGP + 500, Y_LOGN + 250)
 wire("met1", p[0], Y_JOIN, delay3_gate, Y_JOIN, 290)
-gate_contact(g[0], Y_LAG)
-via1(g[0], Y_LAG)
+gate_via(g[0], Y_LAG)
 delay2_gate = g[0]
 
 # valid NAND: PMOS VDD latchp done latchn VDD, NMOS done latchp donedn latchn VSS,
@@ -491,10 +493,8 @@ p, n, g = logic_gate(-1000, -1000, 500, 2000, [150, 150], [500, 700, 500], [500,
                      [False, True, False], [True, None, False])
 joined(p[1], Y_LOGP + 250, Y_JOIN + 145)
 joined(n[0], Y_JOIN - 145, Y_LOGN + 1000)
-gate_contact(g[0], Y_IN)
-via1(g[0], Y_IN)
-gate_contact(g[1], Y_IN)
-via1(g[1], Y_IN)
+gate_via(g[0], Y_IN)
+gate_via(g[1], Y_IN)
 wire("met2", -1635, Y_IN, g[0], Y_IN, LANE)
 wire("met2", 1635, Y_IN, g[1], Y_IN, LANE)
 for x in (-1635, 1635):
@@ -520,10 +520,8 @@ label("met2", p[1], Y_LAG, "delay2")
 # NOR latch, dec side: PMOS dec hold decup outn VDD, NMOS VSS hold dec outn VSS
 p, n, g = logic_gate(3790, 3970, 4000, 500, [150, 150], [470, 700, 290], [290, 700, 290],
                      [True, None, False], [False, True, False])
-gate_contact(g[0], Y_HOLD)
-via1(g[0], Y_HOLD)
-gate_contact(g[1], Y_IN)
-via1(g[1], Y_IN)
+gate_via(g[0], Y_HOLD)
+gate_via(g[1], Y_IN)
 joined(p[0], Y_LOGP + 2000, Y_JOIN + 145)
 joined(n[1], Y_JOIN - 145, Y_LOGN + 250)
 wire("met1", p[0], Y_JOIN, n[1], Y_JOIN, 290)

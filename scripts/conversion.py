@@ -38,12 +38,15 @@ class MeasureError(Exception):
 # ----------------------------------------------------------------------------
 
 def load(path):
-    """{signal: samples} from a wrdata file with one time column and a header."""
+    """{signal: samples} from a wrdata file with a header, names in lower case.
+
+    A wrdata of every vector repeats the time column, and the repeat is the
+    same as the first."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error.strerror}") from None
-    names = [name[2:-1] if name.startswith("v(") else name for name in lines[0].split()]
+    names = [name[2:-1] if name.startswith("v(") else name for name in lines[0].lower().split()]
     if not names or names[0] != "time":
         raise MeasureError(f"{path} has no header line starting with 'time'")
     try:

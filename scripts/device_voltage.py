@@ -8,13 +8,16 @@ prints the largest voltage that any MOS device saw between its terminals.
     device_voltage.py [RECORD [NETLIST ...]]
 
 By default the record is $SIGNOFF_DIR/device_voltage.dat, written by wrdata
-with wr_vecnames, and the netlists are $SIGNOFF_DIR/run.sp and cells.spice."""
+with wr_vecnames (read as the conversion records are), and the netlists are
+$SIGNOFF_DIR/run.sp and cells.spice."""
 
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from conversion import MeasureError, load
 
 # Kit devices whose subcircuit ports are d g s b
 NMOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"}
@@ -25,10 +28,6 @@ GROUND = {"0", "gnd"}
 # between the rails and are the kit's own, so their devices are not counted.
 KIT_CELLS = "sky130_fd_sc_"
 PAIRS = ("gate_source", "gate_drain", "drain_source", "gate_bulk")
-
-
-class MeasureError(Exception):
-    """The record or the netlist can't give the figure."""
 
 
 # ----------------------------------------------------------------------------
@@ -98,33 +97,6 @@ def devices(cells, top):
     if not found:
         raise MeasureError("the netlist holds no MOS device outside the kit's standard cells")
     return found, len(skipped)
-
-
-# ----------------------------------------------------------------------------
-# Record
-# ----------------------------------------------------------------------------
-
-def load(path):
-    """{node: samples} from a wrdata file; a repeated time column is dropped."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error.strerror}") from None
-    names = [name.lower() for name in lines[0].split()] if lines else []
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} has no header line starting with 'time'")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasureError(f"{path} holds a line that is not numbers ({error})") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names):
-        raise MeasureError(f"{path} does not hold {len(names)} columns of samples")
-    data = {}
-    for index, name in enumerate(names):
-        if name not in data:
-            data[name] = table[:, index]
-    return data
 
 
 # ----------------------------------------------------------------------------

@@ -70,7 +70,9 @@ def quiet_columns(time):
 # Known answers
 # ----------------------------------------------------------------------------
 
-class KnownAnswer(unittest.TestCase):
+class RecordCase(unittest.TestCase):
+    """A folder with the two-pair netlist and eleven time points."""
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.netlist = Path(self.folder.name) / "run.sp"
@@ -79,6 +81,9 @@ class KnownAnswer(unittest.TestCase):
 
     def tearDown(self):
         self.folder.cleanup()
+
+
+class KnownAnswer(RecordCase):
 
     def figures(self, columns):
         status, figures, text = run([write_record(self.folder.name, columns), self.netlist])
@@ -163,15 +168,7 @@ class Worst(unittest.TestCase):
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
-class BadInput(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.netlist = Path(self.folder.name) / "run.sp"
-        self.netlist.write_text(NETLIST)
-        self.time = np.linspace(0, 10e-9, 11)
-
-    def tearDown(self):
-        self.folder.cleanup()
+class BadInput(RecordCase):
 
     def test_node_missing_from_record(self):
         columns = quiet_columns(self.time)

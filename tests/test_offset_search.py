@@ -2,11 +2,13 @@
 # test_offset_search.py    offset searches of the testmode bench
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import standin_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests/cases/offset_search_standin.spice"
@@ -15,15 +17,8 @@ LSB = 1.8 / 1024
 
 
 def search(lines, standin=STANDIN):
-    """Figures printed by the offset searches around the stand-in, and ngspice's output."""
-    deck = ["offset search on a stand-in", f".include {standin}", *lines, f".include {SEARCH}", ".end", ""]
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "search.sp"
-        path.write_text("\n".join(deck))
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(offset_\w+) = (\S+)$", output, re.MULTILINE)}
-    return figures, output
+    """Figures printed by the search around the stand-in, and ngspice's output."""
+    return standin_deck.run("offset search on a stand-in", standin, lines, SEARCH)
 
 
 def offsets(cdac_lsb, comparator_mv):

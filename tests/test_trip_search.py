@@ -2,11 +2,13 @@
 # test_trip_search.py    bisection of the comparator offset bench
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import standin_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests/cases/trip_search_standin.spice"
@@ -14,17 +16,8 @@ SEARCH = ROOT / "benches/trip_search.spice"
 
 
 def search(lines, standin=STANDIN):
-    """Figures printed by the trip search around the stand-in, and ngspice's output."""
-    deck = ["trip search on a stand-in", f".include {standin}", *lines, f".include {SEARCH}", ".end", ""]
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "search.sp"
-        path.write_text("\n".join(deck))
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(r"^(offset_\w+) = (\S+)$", output, re.MULTILINE):
-        figures[name] = value if value == "failed" else float(value)
-    return figures, output
+    """Figures printed by the search around the stand-in, and ngspice's output."""
+    return standin_deck.run("trip search on a stand-in", standin, lines, SEARCH)
 
 
 def offsets(middle_mv, high_mv):
