@@ -60,8 +60,13 @@ LAYOUT_GDS := $(BUILD)/layout/comparator.gds
 
 all: layout
 
+# The whole-circuit testbenches simulate the extracted comparator, so they
+# need the GDS. `make layout` always draws it again.
 layout:
 	$(PYTHON_EXE) layout/comparator.py $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/comparator.py
+	$(PYTHON_EXE) layout/comparator.py $@
 
 drc: layout
 	signoff run $(COMPARATOR) --only drc
@@ -90,7 +95,7 @@ define check_number
 		|| { echo "make: $(1) must be a number, not '$(2)'"; exit 2; }
 endef
 
-convert: $(COSIM)
+convert: $(COSIM) $(LAYOUT_GDS)
 	$(call check_corner)
 	$(call check_number,VDD,$(VDD))
 	$(call check_number,TEMP,$(TEMP))
@@ -100,11 +105,11 @@ convert: $(COSIM)
 	signoff sim $(CONFIG) convert --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(TEMP) \
 		--at vin_frac=$$(python3 -c 'import sys; print(float(sys.argv[1]) / float(sys.argv[2]))' '$(VIN)' '$(VDD)')
 
-ramp: $(COSIM)
+ramp: $(COSIM) $(LAYOUT_GDS)
 	$(call check_corner)
 	signoff sim $(CONFIG) ramp --corner $(CORNER_NAME)
 
-testmode: $(COSIM)
+testmode: $(COSIM) $(LAYOUT_GDS)
 	@python3 -c 'import sys; v = int(sys.argv[1], 0); sys.exit(0 if 0 <= v < 1024 else 1)' '$(TCODE)' 2>/dev/null \
 		|| { echo "make: TCODE must be a 10-bit value, not '$(TCODE)'"; exit 2; }
 	signoff sim $(CONFIG) testmode --corner tt --samples 2 --at tcode=$$(python3 -c 'import sys; print(int(sys.argv[1], 0))' '$(TCODE)')
@@ -166,8 +171,7 @@ crossing_pause: $(COSIM) netlists
 crossing_bench  = $(basename $*)
 crossing_corner = $(patsubst .%,%,$(suffix $*))
 
-$(CROSSING_LOGS)/%.log: crossing_force
-	@[ -f $(LAYOUT_GDS) ] || $(MAKE) --no-print-directory layout
+$(CROSSING_LOGS)/%.log: crossing_force $(LAYOUT_GDS)
 	@mkdir -p $(CROSSING_LOGS)
 	signoff sim $(CROSSINGS) $(crossing_bench) --corner $(crossing_corner) -j $(CROSSING_JOBS) \
 		--out $(CROSSING_LOGS)/$* $(options.$(crossing_bench)) > $@ 2>&1 \
