@@ -58,6 +58,20 @@ transition (schematic, ``convert`` at vin_frac = 0.3). The whole-circuit
 benches use trapezoidal integration, and the ramp converts the first sample
 after reset rather than a second one.
 
+The configuration once set gear for every testbench while the shared
+whole-circuit deck set the trapezoidal rule after it, and the later line won.
+Each testbench now sets its method once, in its own deck, and the
+configuration sets none. On the first build a convert run at ss_cold took
+412 s of analysis with gear and 281 s with the trapezoidal rule, both with
+code 512 (profiled copies of the ``signoff sim`` run deck, one thread). At tt the
+comparator and VCM buffer loop testbenches gave the same noise and phase
+margin with both methods and offsets within 0.02 mV, the buffer's worst VCMT
+error moved from 4.56 mV to 4.45 mV, the driver's settling time stayed at
+3.08 ns and its overshoot moved from 6.7 mV to 6.4 mV (``signoff sim``
+of each testbench with either method, schematic of the first build).
+The ``device_voltage`` testbench uses gear, because the trapezoidal rule rang
+on the small nodes of the drivers there.
+
 6 First decision during the driver transient
 --------------------------------------------
 

@@ -186,6 +186,14 @@ saved, run by hand) the gate drive at the 18 recorded sampling edges lay
 between 1.610 V and 1.618 V, so the recharge in one decision's off phase is
 complete to within 0.5 %.
 
+The whole circuit was run through such pauses at ss_cold by the
+``tracking_pause`` testbench of ``make crossings`` (Crossing corners, section
+6). The conversion after 1 ms of tracking was exact. After 100 ms the
+top-plate reset switches had drained to 0.40 V of drive, while the shared
+bootstrap still held 1.31 V, and with VIN stepped 150 ns before the sampling
+edge the first conversion reported the old input. The next conversion was
+exact, which is the behaviour that the rule above describes.
+
 2 Top-plate switches
 ====================
 
@@ -440,12 +448,14 @@ unit to substrate and each top plate 50 fF of comparator input and wiring, both
 estimated parasitics. The kit's MIM model ignores ``mult`` in ngspice, so every
 instance that means N cells carries ``m=N``.
 
-The following were not run.
+The ``sample_switch``, ``cdac_driver`` and ``device_voltage`` testbenches
+were run at the five crossing corners, and the whole circuit after pauses of
+1 ms and 100 ms at ss_cold, through ``make crossings`` (Crossing corners,
+sections 4 and 6). The following were not run.
 
-- The ``device_voltage`` testbench at the crossing corners and with mismatch.
-- The first conversion after a pause of EX_CLK longer than 1 ms, on the whole
-  circuit.
-- Extracted parasitics of the switches, the bootstrap and the drivers.
+- The ``device_voltage`` testbench with mismatch.
+- Extracted parasitics of the switches, the bootstrap and the drivers, which
+  are not drawn.
 
 8 Design notes
 ==============
