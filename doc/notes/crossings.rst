@@ -29,7 +29,10 @@ at a time, and keeps each run's printed lines in
 It then runs one whole-circuit conversion at VIN = VDD/2 at the crossing named
 by ``CONVERT_CROSSING`` (ss_hot unless set), and the tracking-pause testbench
 of section 6 at ss_cold. A missed row is kept in the run's log, and the
-target stops at the first run that leaves out one of its figures.
+target stops at the first run that leaves out one of its figures. In a fresh
+clone the whole target took 19 min 25 s of wall time and 1,560 s of CPU time
+on 8 cores (``/usr/bin/time -v make crossings``), and gave the figures of
+sections 2 to 6.
 
 The figures of sections 2 and 3 come from ``signoff sim`` of the named
 testbench, with the crossing configuration at the crossings and with the
