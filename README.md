@@ -161,7 +161,8 @@ whole-circuit conversion. Before the CDAC's drivers and sampling switches were
 simplified, the same run took 309 s (`/usr/bin/time -v signoff sim
 signoff/annex_dial.toml convert --corner ss_cold --at vin_frac=0.5 -j 1`, idle
 machine, schematic comparator). The whole of `.ci/run` took
-CI_WALL of wall time on 8 cores and CI_CPU of CPU time, user plus system
+7 min 36 s of wall time on 8 cores and 2,977 s (49.6 CPU-minutes) of CPU
+time, user plus system
 (`/usr/bin/time -v .ci/run` in a fresh clone with an empty HOME).
 
 ## 5 Documents
