@@ -72,7 +72,7 @@ and ff_hot (1.98 V, 85 C).
 | vcm_buffer_phase_margin | unity-gain phase margin, real load            | ≥ 60 deg   | 127.3 deg    | ss_cold           | schematic |
 | vcmt_kick (own)         | VCMT error at sampling, opposite prior input  | ≤ 10 mV    | 2.15 mV      | ff_hot, VIN=0     | schematic |
 | tracking_hold (own)     | P-array on-resistance after 1 ms of tracking  | ≤ 1000 ohm | 130.0 ohm    | ss_cold           | schematic |
-| device_voltage (own)    | largest voltage across a MOS device, 1.98 V   | ≤ 1.98 V   | 2.134 V open | ss_cold           | schematic |
+| device_voltage (own)    | largest voltage across an own MOS, 1.98 V     | ≤ 1.98 V   | 2.134 V open | ss_cold           | schematic |
 
 The power row reads the supply and reference currents of the transistor
 circuit. The SAR logic runs in d_cosim and draws nothing there, so the figure
