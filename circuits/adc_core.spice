@@ -48,12 +48,13 @@ XCE  sample_wait VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; covers the bootstrap
 XSW  sample_wait VSS VSS VDD VDD sample_later sky130_fd_sc_hd__buf_1
 
 * P-driver enables
-* Small cells on purpose. Their slow edges send the channel charge of the
-* enable devices to the rails rather than onto the one-unit plates, which a
-* buf_8 edge pushed 0.22 V beyond a rail.
+* Mid-sized cells on purpose. A buf_8 edge sent the channel charge of the
+* enable devices onto the one-unit plates and pushed them 0.22 V beyond a
+* rail, and with inv_1 the held enable dipped 0.12 V below VSS when tracking
+* started, under the gate coupling of twenty drivers.
 XENN sample_late1 sample_later VSS VSS VDD VDD enable sky130_fd_sc_hd__nor2_1
-XENB enable VSS VSS VDD VDD drive_en sky130_fd_sc_hd__buf_1
-XENI enable VSS VSS VDD VDD drive_enb sky130_fd_sc_hd__inv_1
+XENB enable VSS VSS VDD VDD drive_en sky130_fd_sc_hd__buf_4
+XENI enable VSS VSS VDD VDD drive_enb sky130_fd_sc_hd__inv_4
 
 CW1 top_on     VSS 20f ; estimated wiring
 CW2 top_onb    VSS 20f ; estimated wiring

@@ -18,7 +18,7 @@ Xboot      top     bottom  sky130_fd_pr__cap_mim_m3_1 w={wboot} l=4 ; boost near
 * on directly, its channel coupled the edge of on into release and took the
 * node 0.68 V below VSS.
 Xrelease_n release on      slow    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-Xslow      slow    VDD     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow fall holds the bottom plate while the gate charges
+Xslow      slow    VDD     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow fall holds the bottom plate while the gate charges, l=2 let it dip 0.12 V below VSS at ss_cold
 Xrelease_p release on      VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, fast rise
 
 * Recharge while off

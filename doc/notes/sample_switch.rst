@@ -367,8 +367,9 @@ capacitors at the top of the supply range, so every corner runs at 1.98 V. The
 testbench integrates with gear, because the trapezoidal rule rang on the small
 nodes of the drivers and read 2.20 V where gear reads 2.09 V (tt, 1.98 V).
 
-The row is not met, and it is listed as open with its figure. The table below
-gives the largest voltage of each group of devices (``signoff sim ...
+The row is not met after three attempts, and it is listed as open with its
+best figure. The table below gives the largest voltage of each group of
+devices before the second and third attempts (``signoff sim ...
 device_voltage`` at each corner, 1.98 V, schematic with the extracted
 comparator).
 
@@ -385,19 +386,51 @@ VCM buffer              1.354     1.303     1.392
 ======================= ========= ========= ========= ==================================
 
 Every value above 1.98 V is an edge overshoot of at most 0.15 V past a rail,
-lasting about a nanosecond, on a device that holds the full supply. These
-are stated as exceptions:
+lasting about a nanosecond, on a device that holds the full supply. The three
+attempts to bring the row within its limit are listed below, each with the
+worst device that remained.
+
+1. The design as first measured. Its measures against overstress were the
+   boost of the top-plate switches near 0.8 VDD, the hold PMOS under the
+   guard device, and drivers that switch only between the rails. Worst 2.134
+   V at ss_cold, on the kick NMOS of the P top-plate switch as tracking
+   starts. Its bootstrap capacitor's bottom plate dipped 0.12 V below VSS
+   while the gate charged, because ``release`` let go of it too early.
+2. The long device that delays ``release`` in every top-plate switch went
+   from l = 2 um to l = 4 um, so that the bottom plate is held at VSS until
+   the gate has charged. ss_cold fell to 2.086 V (connect PMOS of a short
+   switch). tt stayed at 2.089 V (C7A pass NMOS at the MSB step) and ff_hot at
+   2.103 V (CBOOST A pull-up). The held P-driver enable dipped 0.12 V below
+   VSS as tracking started, under the gate coupling of twenty drivers on one
+   ``inv_1``.
+3. The two enable cells went from ``buf_1`` and ``inv_1`` to ``buf_4`` and
+   ``inv_4``, short of the ``buf_8`` that had pushed the one-unit plates 0.22
+   V past a rail. Worst 2.090 V at tt (C7A pass NMOS, gate-drain at the MSB
+   step), 2.091 V at ss_cold (lower device of the M-side C1A inverter as
+   tracking starts) and 2.089 V at ff_hot (C1A pass NMOS as tracking starts).
+
+The figures of attempts 2 and 3 come from ``signoff sim signoff/annex_dial.toml
+device_voltage`` at each corner on a copy of the project with the change
+(schematic with the extracted comparator). After attempt 3 the same copy
+gave the same ramp codes as before, exact at ss_cold and one code high at 700,
+870 and 1020 at tt (function_typical met at 1 LSB), met every row of
+``convert`` at ss_cold (191.7 ns, 0.1262 of VDD) and kept the on-resistance
+after a 1 ms pause at 130.0 Ohm at ss_cold. Both changes are kept.
+
+The overshoot that remains is the MSB step. The plates of C7 down to C1 are
+held at a rail by their drivers while CBOOST B and both C8 halves move the top
+plate, and the held plates follow the top plate by the ratio of the driver
+time constants. The constants are equal by design, so that every step
+settles alike in the 13 ns window. Making the held drivers stronger, or the
+C8 and CBOOST drivers slower, trades that settling margin for about 0.1 V of
+overshoot, which was not tried. These cases are stated as exceptions:
 
 - Bottom plates held at a rail are pushed up to 0.11 V beyond it when the MSB
-  step (CBOOST B with both C8 halves) moves the top plate, until their
-  drivers pull them back. Their off pass NMOS and off driver device then see
-  up to 2.09 V gate to drain. The kick is set by the ratio of the driver time
-  constants, which are equal by design so that every step settles alike.
+  step moves the top plate, until their drivers pull them back. Their off
+  pass NMOS and off driver device then see up to 2.09 V gate to drain.
 - As tracking starts, the drivers let go and the switches close, and the
-  nodes of the top-plate switches, the shared bootstrap and the P-side
-  CBOOST A pull-up see up to 0.15 V of overshoot from the edges of the kit
-  cells in front of them and from their own inverters (2.13 V on the kick NMOS
-  of the P top-plate switch at ss, 1.98 V).
+  edges of the kit cells in front of them push the pass devices and the M-side
+  inverters of the one-unit plates up to 0.11 V past a rail.
 - The extracted comparator's latch nodes overshoot VDD by up to 0.05 V as it
   resolves.
 
