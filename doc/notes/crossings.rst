@@ -110,6 +110,10 @@ time.
 
 The figures below come from ``make crossings`` on the final circuit (shared
 P-side bootstrap, plain drivers), schematic with the extracted comparator.
+The sample_switch and device_voltage rows were run again, through the same
+make rules, after the top-plate release delay and the P-driver enable cells
+changed (note on the sampling switches, section 5). The cdac_driver row is
+from the run before that change.
 The device-voltage testbench runs at 1.98 V at every corner, as its row does.
 The sign-off figures beside them come from ``signoff sim`` of the same
 testbenches at tt, ss_cold and ff_hot (sampling switches and drivers, section
@@ -122,20 +126,20 @@ ron_ohm                   187.8   71.3    129.5      134.6       97.0         12
 ron_after_pause_ohm       188.6   71.4    130.2      135.2       97.4         130.0 (ss_cold)
 tracking_error_lsb        0.052   0.016   0.036      0.042       0.047        0.058 (ss_cold)
 boost_k_min               0.876   0.876   0.876      0.864       0.887        0.859 (ff_hot)
-bootstrap_power_uw        2.61    4.01    3.19       2.34        5.72         5.13 (ff_hot)
+bootstrap_power_uw        2.60    4.01    3.19       2.34        5.66         5.13 (ff_hot)
 settle_ns (cdac_driver)   3.59    2.13    2.81       3.04        2.82         4.85 (ss_cold)
-top_excursion_v           0.114   0.073   0.093      0.087       0.100        0.099 (ss_cold)
-device_v                  2.105   2.124   2.091      2.137       2.097        2.134 (ss_cold)
+top_excursion_v           0.113   0.073   0.092      0.087       0.100        0.099 (ss_cold)
+device_v                  2.090   2.109   2.091      2.084       2.098        2.091 (ss_cold)
 ========================= ======= ======= ========== =========== ============ ==============
 
 tracking_hold (at most 1000 ohm) is met at every crossing, with 188.6 ohm
 at ss_hot, where the slow devices lose most of their drive to temperature.
 The drivers settle the largest step well inside the 13 ns of the plan. The
 device-voltage row is missed at every crossing as at the sign-off corners, by
-edge overshoots of 0.09 V to 0.16 V past a rail on devices that hold the full
-supply. The worst is 2.137 V at ss_passives_low. It is listed as open with its
-figure, and the exceptions are stated in the note on the sampling switches,
-section 5.
+edge overshoots of about 0.1 V past a rail on devices that hold the full
+supply. The worst is 2.109 V at ff_cold. It is listed as out of reach with its
+figure, and the three attempts and the exceptions are stated in the note on
+the sampling switches, section 5.
 
 5 Rows at the crossings
 -----------------------
@@ -152,7 +156,7 @@ comparator_noise         ≤ 0.35 LSB   0.181 (ff_hot_low, ff_passives_high) 0.1
 comparator_offset_sigma  ≤ 5 mV       1.147 (ff_passives_high)             1.147 (ff_hot)
 vcm_buffer_phase_margin  ≥ 60 deg     127.9 (ff_hot_low, ss_hot)           127.3 (ss_cold)
 tracking_hold            ≤ 1000 ohm   188.6 (ss_hot)                       130.0 (ss_cold)
-device_voltage           ≤ 1.98 V     2.137 (ss_passives_low), missed      2.134 (ss_cold), missed
+device_voltage           ≤ 1.98 V     2.109 (ff_cold), missed              2.091 (ss_cold), missed
 vcmt_error_mv            ≤ 10 mV      5.92 (ff_cold)                       4.45 (tt)
 idd_ua                   ≤ 100 uA     72.8 (ff_passives_high)              73.1 (ff_hot)
 startup_us               none         4.67 (ss_passives_low)               5.67 (ss_cold)
