@@ -121,6 +121,35 @@ testmode: $(COSIM) $(LAYOUT_GDS)
 	signoff sim $(CONFIG) testmode --corner tt --samples 2 --at tcode=$$(python3 -c 'import sys; print(int(sys.argv[1], 0))' '$(TCODE)')
 
 # ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+# The fit and the linearity record run through signoff, so their block
+# benches see the corner and cells that CI uses. make model keeps the fitted
+# parameter file as build/model/CORNER.params.
+MODEL_BUILD := $(BUILD)/model
+LINEARITY_SAMPLES ?= 10
+
+.PHONY: model linearity
+
+model: $(LAYOUT_GDS)
+	$(call check_corner)
+	@mkdir -p $(MODEL_BUILD)
+	signoff sim $(CONFIG) model_fit --corner $(CORNER_NAME) --out $(MODEL_BUILD)/fit.$(CORNER) > $(MODEL_BUILD)/fit.$(CORNER).log 2>&1 \
+		|| { cat $(MODEL_BUILD)/fit.$(CORNER).log; exit 1; }
+	cp $(MODEL_BUILD)/fit.$(CORNER)/spec/model_fit/$(CORNER_NAME)/model.params $(MODEL_BUILD)/$(CORNER).params
+	@cat $(MODEL_BUILD)/$(CORNER).params
+	@grep 'CPU-s' $(MODEL_BUILD)/fit.$(CORNER)/spec/model_fit/$(CORNER_NAME)/command.log
+
+# Every row of the bench (dnl, inl, enob and the stretch rows) is printed as
+# signoff judges it, with the row's own supply and mismatch samples.
+linearity: $(LAYOUT_GDS)
+	$(call check_corner)
+	@mkdir -p $(MODEL_BUILD)
+	signoff sim $(CONFIG) linearity --corner $(CORNER_NAME) --samples $(LINEARITY_SAMPLES) -j 3 \
+		--out $(MODEL_BUILD)/linearity.$(CORNER)
+
+# ----------------------------------------------------------------------------
 # Crossing corners
 # ----------------------------------------------------------------------------
 
@@ -207,3 +236,25 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+
+# The run also writes the slow-corner logic delay for the d_cosim bridges.
+FLOW_RUN := $(BUILD)/flow
+
+.PHONY: flow
+
+flow:
+	flow/run.sh $(FLOW_RUN)
+	python3 scripts/flow_report.py $(FLOW_RUN) --bridge benches/logic_delay.spice
+
+# ----------------------------------------------------------------------------
+# Logic testbench and reset test
+# ----------------------------------------------------------------------------
+
+.PHONY: logic
+
+logic:
+	python3 scripts/logic_bench.py --work $(BUILD)/logic

@@ -6,7 +6,7 @@
 
 * Both searches halve their span once a test cycle. The level for each edge is
 * set 60 ns ahead of it, and the decision of the edge before is read then.
-* The test-mode reading is the VIN transition above VDD/2, in LSB of VIN. The
+* The test-mode reading is the VIN transition above the ideal one, in LSB. The
 * direct reading is the comparator's own trip, (inp - inn), referred to VIN
 * through the nominal attenuation a = 0.5.
 *
@@ -23,12 +23,17 @@ let clock = @vclk[pulse]
 let first_edge = clock[2]
 let cycle = clock[6]
 let middle = supply / 2
+* The test-mode search starts at the ideal transition into TCODE, read back
+* from the bit sources, so any TCODE gives its level error against the
+* direct offset.
+let code = (512 * @vtc9[dc] + 256 * @vtc8[dc] + 128 * @vtc7[dc] + 64 * @vtc6[dc] + 32 * @vtc5[dc] + 16 * @vtc4[dc] + 8 * @vtc3[dc] + 4 * @vtc2[dc] + 2 * @vtc1[dc] + @vtc0[dc]) / supply
+let transition = code * lsb
 let late = 0
 
 * search 0 moves VIN in test mode, search 1 the comparator inputs directly
 let index = 0
-let low = middle - span
-let high = middle + span
+let low = transition - span
+let high = transition + span
 let level = (low + high) / 2
 alter vin dc = $&level
 let stop_at = first_edge + cycle - 60e-9
@@ -50,7 +55,7 @@ while index lt 2 * steps
   let index = index + 1
 
   if index eq steps
-    let offset_tm_lsb = ((low + high) / 2 - middle) / lsb
+    let offset_tm_lsb = ((low + high) / 2 - transition) / lsb
     alter vin dc = $&middle
     alter rdp = 100
     alter rdm = 100

@@ -349,3 +349,84 @@ drivers and the power sound.
        after the opposite input at every corner, and the buffer testbench was
        run at the crossing with high capacitors at 1.98 V.
      - vcmt_kick; vcm_buffer_settle at the crossing corners
+
+5 Review of the logic budget and its flow
+=========================================
+
+The first run of the logic through the kit's stock flow took 4.97 ns from
+VALID to its slowest capacitor control at the slow corner, against the 3 ns
+a pass that the plan had given the logic. The change gives the logic 6 ns a
+pass, which the flow's constraints hold, and puts the flow's slow-corner
+delays on the logic's outputs in every whole-circuit testbench. It was
+reviewed with only the specification, the plan and the change in hand. The
+review worked the cases from the run records and found the conversion-time
+margin, a runt comparator clock, the unsynchronised read of busy, the start
+toggle and the hold of DEC sound. The findings below were answered before
+the change was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - CLKC_REQ leaves the logic one gate after VALID (1.74 ns at the slow
+       corner), while UP, DN and BOOST come through the registers (5.38 ns).
+       A testbench that gives every output one delay hides the difference.
+       With the real skew the largest step (C8 with CBOOST) had 7.3 ns to
+       settle at ss_cold before the next clock, against 12.2 ns in the
+       equal-delay runs, and it is still 0.24 LSB from its final value at
+       7 ns.
+     - major
+     - The testbenches carry the flow's VALID-to-CLKC_REQ delay on every
+       output and the rest of the slowest delay on every output but
+       CLKC_REQ. The comparator clock's rising-edge delay grew from nine to
+       fifteen stages. The settling time is measured from the last change of
+       a capacitor control at the core's pins, and is 11.96 ns at ss_cold.
+     - convert (min_settle_ns, conversion_time) and ramp at every corner
+   * - 26
+     - The M-side drivers took UP, DN and BOOST through plain kit cells. In
+       test mode the logic sets its code with the same edge that drops
+       SAMPLE, so the M plates moved before the top plates opened and part
+       of their charge went to VCMT. The test-mode reading at TCODE = 0x300
+       was 7.0 LSB and more than 7.5 LSB above the ideal transition (tt, two
+       mismatch samples). At TCODE = 0x200 nothing switches, so the
+       testmode_offset row could not see it.
+     - major
+     - Every M-side control passes an and2 or nand2 with drive_en, as the
+       tri-state P drivers do, so no plate moves until the bottom plates
+       have opened. The same reading is now 0.86 LSB and 1.05 LSB below the
+       transition, the same shift that normal conversions show above
+       mid-scale.
+     - testmode at TCODE = 0x300 (``make testmode TCODE=0x300``), outside CI
+   * - 27
+     - ``converting`` is the AND of two XOR terms of the start toggle. If
+       busy rises before first falls, the previous conversion's decisions
+       pulse onto the ungated M drivers while the top plates open.
+     - minor
+     - The drive_en gating of item 26 holds every M plate through the
+       sampling edge.
+     - as item 26
+   * - 28
+     - The constraints took VALID's period (21.0 ns) and DEC's lead over VALID
+       (0.36 ns) from ss_cold runs with equal output delays. The real
+       shortest cycle is shorter, and at the fast corner DEC leads VALID by
+       about two fast gate delays.
+     - minor
+     - The constraints take each corner's own figures from the runs with the
+       skewed delays: 19.0 ns and 0.36 ns at the slow corner, 8.0 ns and
+       0.14 ns at the fast corner (0.145 ns measured at ff_hot), and the flow
+       itself the fast ones.
+     - flow rows; logic flow notes, section 1
+   * - 29
+     - The plan's first budget step (sampling edge to the first comparator
+       clock, 15 ns) is short of the 19.9 ns that the transistor runs take
+       without the logic.
+     - minor
+     - None needed in the circuit. The conversion is 220.5 ns at ss_cold with
+       the flow's delays, against 350 ns.
+     - conversion_time

@@ -91,7 +91,14 @@ def side_lines(side):
                 else:
                     lines.append(device(f"XD{tag}", node, "drive_en", "VREFB", "VSS", NFET, 0.5 * driver_size))
                 continue
-            cell = {"buf": "buf_1", "inv": "inv_1", "nor": "nor2_1"}[kind]
+            if side == "m" and kind in ("buf", "inv"):
+                # M-side plates wait for drive_en like the tri-state P side. In test
+                # mode UP and DN leave the logic with the sampling edge, and an
+                # ungated plate moved charge into VCMT before the top plates opened.
+                cell = {"buf": "and2_1", "inv": "nand2_1"}[kind]
+                source = f"{source} drive_en"
+            else:
+                cell = {"buf": "buf_1", "inv": "inv_1", "nor": "nor2_1"}[kind]
             lines.append(f"XB{tag} {source} VSS VSS VDD VDD {control} sky130_fd_sc_hd__{cell}")
             if side == "p":
                 lines.append(f"XD{tag} {node} {control} drive_en drive_enb VREFT VREFB VDD VSS cdac_driver size={driver_size:g}")

@@ -23,6 +23,7 @@ import numpy as np
 BITS = 10
 SIGNALS = ["ex_clk", "done", "valid", "clkc_req", "xcore.clk", "xcore.vdacp", "xcore.vdacm", "vcmt"]
 DOUT = [f"dout{bit}" for bit in range(BITS - 1, -1, -1)]
+CONTROLS = ["boost"] + [f"up{bit}" for bit in range(BITS - 2, -1, -1)] + [f"dn{bit}" for bit in range(BITS - 2, -1, -1)]
 # Top plates are read this long before the clock edge, ahead of any kickback.
 LOOK_BACK = 0.2e-9
 # DOUT is read this long after DONE rises; both leave the logic together.
@@ -111,7 +112,7 @@ def read_code(data, vdd, end):
 
 def analyse(data, vdd):
     """Figures of the conversion that starts at the last EX_CLK rising edge."""
-    need(data, ["time", *SIGNALS, *DOUT])
+    need(data, ["time", *SIGNALS, *DOUT, *CONTROLS])
     time, half = data["time"], vdd / 2
     start = sampling_edges(data, vdd)[-1]
 
@@ -127,7 +128,9 @@ def analyse(data, vdd):
 
     clocks = within(crossings(time, data["xcore.clk"], half, rising=True))
     decisions = within(crossings(time, data["valid"], half, rising=True))
-    updates = within(crossings(time, data["clkc_req"], half, rising=False))
+    updates = np.sort(np.concatenate([crossings(time, data[name], half, rising)
+                                      for name in CONTROLS for rising in (True, False)]))
+    updates = within(updates)
     if len(clocks) == 0:
         raise MeasureError("the comparator is never clocked in the conversion")
 
@@ -135,8 +138,8 @@ def analyse(data, vdd):
               for edge in clocks]
     deviation = max(abs(level - half) / vdd for level in common)
 
-    # Settling runs from the logic's capacitor update, which leaves the logic
-    # with the CLKC_REQ fall, to the next comparator clock.
+    # Settling runs from the last change of a capacitor control at the core's
+    # pins to the next comparator clock.
     settle = [edge - updates[updates < edge][-1] for edge in clocks if np.any(updates < edge)]
 
     figures = {}

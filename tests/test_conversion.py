@@ -32,12 +32,13 @@ def pulse_train(time, edges, width, vdd=VDD):
     return values
 
 
-def record(code=665, start=600 * NS, done=830 * NS, levels=None, updates_lead=None, step=0.05):
+def record(code=665, start=600 * NS, done=830 * NS, levels=None, updates_lead=None, step=0.05, control_lag=0.0):
     """One settling conversion at 100 ns and a measured one at start.
 
     levels: common mode at each of the ten decisions, as volts.
     updates_lead: time from each CLKC_REQ fall to the next clock, ns (nine values).
-    step: differential change between the first two decisions, volts."""
+    step: differential change between the first two decisions, volts.
+    control_lag: capacitor controls change this long after CLKC_REQ falls, ns."""
     time = np.arange(0, 1000 * NS, 0.05 * NS)
     levels = levels or [VDD / 2 + 0.01 * index for index in range(10)]
     updates_lead = updates_lead or [12.0] * 9
@@ -54,6 +55,12 @@ def record(code=665, start=600 * NS, done=830 * NS, levels=None, updates_lead=No
     for rise, fall in zip(clocks, falls + [clocks[-1] + 5 * NS]):
         request = np.maximum(request, pulse_train(time, [rise - 1 * NS], fall - rise + 1 * NS))
     data["clkc_req"] = request
+    # One control per decision rises after the CLKC_REQ fall, the MSB's first.
+    controls = ["boost"] + [f"up{bit}" for bit in range(8, -1, -1)] + [f"dn{bit}" for bit in range(8, -1, -1)]
+    for name in controls:
+        data[name] = np.zeros_like(time)
+    for bit, fall in zip(range(8, -1, -1), falls):
+        data[f"up{bit}"] = np.where(time > fall + control_lag * NS, VDD, 0.0)
     # Common mode and differential levels held between decisions.
     common = np.full_like(time, VDD / 2)
     differential = np.zeros_like(time)
@@ -151,6 +158,16 @@ class KnownAnswer(unittest.TestCase):
         for leads in (short_first, short_last):
             figures = conversion.analyse(record(updates_lead=leads), VDD)
             self.assertAlmostEqual(figures["min_settle_ns"], 7.0 + 5.0, delta=0.1)
+
+    def test_settling_from_late_controls(self):
+        figures = conversion.analyse(record(control_lag=3.6), VDD)
+        self.assertAlmostEqual(figures["min_settle_ns"], 12.0 + 5.0 - 3.6, delta=0.1)
+
+    def test_record_without_controls(self):
+        data = record()
+        del data["dn4"]
+        with self.assertRaises(conversion.MeasureError):
+            conversion.analyse(data, VDD)
 
     def test_attenuation_from_first_step(self):
         step = 0.25 * VDD / 4

@@ -21,13 +21,14 @@ def search(lines, standin=STANDIN):
     return standin_deck.run("offset search on a stand-in", standin, lines, SEARCH)
 
 
-def offsets(cdac_lsb, comparator_mv):
-    return search([f".param cdac_lsb = {cdac_lsb}", f".param comparator_mv = {comparator_mv}"])[0]
+def offsets(cdac_lsb, comparator_mv, tcode=512):
+    return search([f".param cdac_lsb = {cdac_lsb}", f".param comparator_mv = {comparator_mv}",
+                   f".param tcode = {tcode}"])[0]
 
 
 class KnownOffsets(unittest.TestCase):
-    def check(self, cdac_lsb, comparator_mv):
-        figures = offsets(cdac_lsb, comparator_mv)
+    def check(self, cdac_lsb, comparator_mv, tcode=512):
+        figures = offsets(cdac_lsb, comparator_mv, tcode)
         direct = comparator_mv * 1e-3 / 0.5 / LSB
         self.assertAlmostEqual(figures["offset_direct_mv"], comparator_mv, delta=0.02)
         self.assertAlmostEqual(figures["offset_direct_lsb"], direct, delta=0.05)
@@ -42,6 +43,15 @@ class KnownOffsets(unittest.TestCase):
 
     def test_same_offsets_give_no_difference(self):
         self.check(0.0, -2.0)
+
+    def test_level_error_at_other_codes(self):
+        self.check(1.7, 1.1, tcode=768)
+        self.check(-1.2, -0.6, tcode=193)
+
+    def test_search_follows_the_code(self):
+        # An array level 256 LSB off the code must clip the search, not pass.
+        figures = offsets(256, 0.0, tcode=768)
+        self.assertNotIn("offset_diff_lsb", figures)
 
 
 class Clipped(unittest.TestCase):

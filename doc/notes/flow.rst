@@ -1,0 +1,153 @@
+=================
+Logic flow notes
+=================
+
+The SAR logic (``sar_logic``) is taken through the kit's stock
+OpenROAD flow on sky130hd, from synthesis to the routed and extracted design,
+by ``flow/run.sh``. The slow and fast corners are then timed one at a time on
+the routed design with its extracted parasitics and a 5 % derate, and
+``scripts/flow_report.py`` prints the figures. ``make flow`` runs both and
+writes the slow-corner logic delay into ``benches/logic_delay.spice`` for the
+d_cosim bridges of the whole-circuit testbenches.
+
+1 Clocks
+--------
+
+The logic has two clocks. EX_CLK starts each conversion and has a period of
+500 ns at 2 MS/s. VALID captures each comparator decision and has no fixed
+period, so it is given the shortest decision cycle of the whole-circuit
+conversions at each corner. The table below gives the edges of the three
+conversions of ``signoff sim`` of ``convert`` at ss_cold and at ff_hot
+(vin_frac = 0, 0.5 and 1, extracted comparator), read at VDD/2 at the logic's
+pins. The logic's outputs carried the delays of the first flow run with the
+6 ns budget (1.736 ns to CLKC_REQ, 5.384 ns to the others).
+
+=============================================== ========== ==========
+Interval                                        ss_cold    ff_hot
+=============================================== ========== ==========
+VALID to VALID, shortest of 27                  19.18 ns   10.73 ns
+EX_CLK rising to the first VALID, earliest      31.6 ns    17.2 ns
+DEC ahead of VALID, least of four changes       0.367 ns   0.145 ns
+DEC held after VALID, least                     18.7 ns    10.6 ns
+=============================================== ========== ==========
+
+The ff_hot runs carry the slow corner's logic delays, so the real cycle at
+the fast corner is shorter by about twice the difference in the request
+delay (1.75 ns slow, 0.54 ns fast), near 8.3 ns. The constraints use
+19.0 ns and 0.36 ns at the slow corner and 8.0 ns and 0.14 ns at the fast
+corner. The flow holds both corners at once, and takes the fast figures.
+
+2 Constraints
+-------------
+
+The constraints are in ``flow/sar_logic.sdc``. Each control of the analog
+core must follow its EX_CLK or VALID edge within 6 ns, which is set as a
+maximum delay from both clocks, and from the VALID pin to CLKC_REQ. The plan
+gave the logic 3 ns for each of its two passes in a decision. The first flow
+run missed that by 1.972 ns at the slow corner (VALID to DN[2], 4.972 ns), so
+the budget was raised to 6 ns after a review of the change (design review,
+section 5). A conversion at ss_cold grows by about 20 ns for each added
+nanosecond of logic delay, so 6 ns gives about 252 ns against the
+specification's 350 ns. The crossings are timed as the design uses them.
+
+=============================== ======================== ====================================================
+Path                            Constraint               Reason
+=============================== ======================== ====================================================
+EX_CLK to VALID (start toggle)  max delay, one period    first decision comes 17.2 ns or more after the sampling edge
+EX_CLK to VALID, hold           false path               last VALID edge is at least 150 ns before the next sampling edge
+VALID to EX_CLK (busy)          max delay 150 ns         a conversion ends at least 150 ns before the next sampling edge
+VALID to EX_CLK, hold           false path               first VALID edge follows a sampling edge by the sampling phases
+RST_N to VALID registers        false path               VALID stays low from reset until a conversion starts
+RST_N to SAMPLE                 false path               SAMPLE is held low through a reset, far longer than the logic delay
+=============================== ======================== ====================================================
+
+The ports are driven and loaded as in adc_core and the testbench. The table
+below lists the settings.
+
+=========================== =====================================================================
+Port                        Setting
+=========================== =====================================================================
+DEC, VALID                  driven by buf_1, DEC settles 0.36 ns (slow) or 0.14 ns (fast) before VALID, holds 7.2 ns
+EX_CLK, RST_N, TM, TCODE    driven by buf_2, RST_N, TM and TCODE change 250 ns from a sampling edge
+SAMPLE                      buf_2 input and 5 fF of wiring
+CLKC_REQ                    and2_2 input and 5 fF
+BOOST                       two inv_1 inputs and 5 fF
+UP, DN                      inv_1 and buf_1 inputs and 5 fF
+DOUT, DONE, TDEC            buf_1 input and 5 fF, read at the next sampling edge
+=========================== =====================================================================
+
+The hold time of DEC is the least settling time before a comparator clock
+in the whole-circuit runs (whole-circuit design notes, section 10).
+
+3 Flow settings
+---------------
+
+The flow settings are in ``flow/config.mk``. The table below lists those
+that differ from the platform's defaults.
+
+================================ ====================================================
+Setting                          Value
+================================ ====================================================
+CORNERS                          slow fast
+SLOW_LIB_FILES                   sky130_fd_sc_hd__ss_n40C_1v60 (ss_cold)
+FAST_LIB_FILES                   sky130_fd_sc_hd__ff_100C_1v95 (ff_hot)
+Die, core                        100 um by 100 um, core inset 10 um
+PLACE_DENSITY                    0.55
+CTS_BUF_LIST                     clkbuf_4, clkbuf_8
+HOLD_SLACK_MARGIN                0.1 ns
+SKIP_CTS_REPAIR_TIMING           1, repair in POST_CTS_TCL (``flow/post_cts.tcl``)
+Derate                           0.95 early, 1.05 late, cells and nets
+NUM_CORES, OR_SEED               2, 7
+================================ ====================================================
+
+With the same port loads, a clock tree of clkbuf_16 gave 0.18 ns more VALID
+latency and 16 uW more power than the smaller buffers, with the same routing
+result.
+
+4 Results
+---------
+
+The figures below come from ``make flow`` (``flow/run.sh build/flow`` and
+``scripts/flow_report.py build/flow --bridge benches/logic_delay.spice``)
+with the constraints above. The slacks, derate and delays are timed on the
+routed design with its extracted parasitics and one corner loaded at a time.
+
+=============================== ============ ===========================================
+Figure                          Value        Note
+=============================== ============ ===========================================
+Setup slack, slow               0.110 ns     DEC to the TDEC register
+Hold slack, slow                0.931 ns
+Setup slack, fast               0.105 ns     DEC to BITS[8]
+Hold slack, fast                0.299 ns
+Derate read back                5.00 %       worst setup and hold paths, with and without
+Route violations                0            detailed-route DRC 0, antenna nets 0
+Design area                     3482 um2
+Cells                           325          without fill and tap cells
+Logic power, tt                 79.2 uW      activity below
+Logic delay, slow               5.612 ns     slowest capacitor control
+Request delay, slow             1.750 ns     VALID pin to CLKC_REQ
+=============================== ============ ===========================================
+
+The derate is read back by timing the worst setup and hold paths of each
+corner with and without it and comparing the launch-side pin delays. The
+power is OpenROAD's report_power at tt with the routed parasitics. It assumes
+EX_CLK at 2 MHz, VALID at a mean of 20 MHz (ten decisions in each 500 ns),
+DEC changing at half of the decisions and RST_N, TM and TCODE static.
+
+The flow used the wider budget, so the slowest control output grew from
+4.972 ns to 5.612 ns. Both delays are written to ``benches/logic_delay.spice``.
+Every whole-circuit testbench gives every logic output the request delay, and
+every output but CLKC_REQ the rest of the slowest delay as well, at every
+corner. The capacitors therefore switch 3.9 ns after the request falls, as
+in the routed logic at the slow corner. The worst setup path at both corners
+is the DEC input, which the comparator gives the logic only a fraction of a
+nanosecond ahead of VALID.
+
+The first run, against the 3 ns budget and a 17.0 ns VALID period, gave
+-1.972 ns of setup slack at the slow corner (VALID to DN[2], through 1.57 ns
+of pin drive and clock tree, the end toggle and the busy decode), 0.987 ns of
+hold slack there, 0.292 ns and 0.311 ns at the fast corner, no route
+violation, 3955 um2, 372 cells and 79.4 uW.
+
+One run of ``make flow`` with these constraints took 141.7 s of CPU time,
+user plus system, on two threads (``/usr/bin/time -v make flow``).
