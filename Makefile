@@ -105,15 +105,11 @@ convert: $(COSIM) $(LAYOUT_GDS)
 	signoff sim $(CONFIG) convert --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(TEMP) \
 		--at vin_frac=$$(python3 -c 'import sys; print(float(sys.argv[1]) / float(sys.argv[2]))' '$(VIN)' '$(VDD)')
 
-# signoff sim exits non-zero while the model's row of the ramp is not
-# measured, so the target prints every row as signoff judges it and fails
-# only when one of the eight conversions gives no code.
+# Each input is converted on transistors and on the model fitted at the same
+# corner, and signoff judges both rows of every input.
 ramp: $(COSIM) $(LAYOUT_GDS)
 	$(call check_corner)
-	@mkdir -p $(BUILD)
-	signoff sim $(CONFIG) ramp --corner $(CORNER_NAME) > $(BUILD)/ramp.log 2>&1; cat $(BUILD)/ramp.log
-	@[ $$(grep -c '^ramp .*code_error_lsb=' $(BUILD)/ramp.log) -eq 8 ] \
-		|| { echo "make: a conversion of the ramp gave no code, see $(BUILD)/ramp.log"; exit 1; }
+	signoff sim $(CONFIG) ramp --corner $(CORNER_NAME) -j 3
 
 testmode: $(COSIM) $(LAYOUT_GDS)
 	@python3 -c 'import sys; v = int(sys.argv[1], 0); sys.exit(0 if 0 <= v < 1024 else 1)' '$(TCODE)' 2>/dev/null \
