@@ -254,3 +254,28 @@ flow:
 
 logic:
 	python3 scripts/logic_bench.py --work $(BUILD)/logic
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# The plots come from the runs that the datasheet names: the ss_cold convert
+# at VDD/2 (make convert VIN=0.81 CORNER=ss VDD=1.62 TEMP=-40) and the ss_cold
+# linearity record (make linearity CORNER=ss) of sample PLOT_SAMPLE.
+PLOT_SAMPLE  ?= 9
+PLOT_CONVERT := $(BUILD)/signoff/annex_dial.sim.convert/spec/convert/ss_cold_temp_-40.0_vdd_1.62_vin_frac_0.5/conversion.dat
+PLOT_RECORD  := $(MODEL_BUILD)/linearity.ss/spec/linearity/ss_cold_sample_$(PLOT_SAMPLE)
+PLOT_SPECTRUM := $(MODEL_BUILD)/linearity.ss/spec/linearity/ss_cold_vdd_1.62_sample_$(PLOT_SAMPLE)
+
+.PHONY: plots
+
+plots: picture
+	@for record in $(PLOT_CONVERT) $(PLOT_RECORD)/density.txt $(PLOT_SPECTRUM)/spectrum.txt; do \
+		[ -f $$record ] || { echo "make: $$record is missing; run the convert and linearity targets named above"; exit 1; }; \
+	done
+	python3 scripts/plot_conversion.py $(PLOT_CONVERT) doc/conversion_ss_cold.png --vdd 1.62 \
+		--title "make convert VIN=0.81 CORNER=ss VDD=1.62 TEMP=-40 (schematic, extracted comparator)"
+	python3 scripts/plot_linearity.py density $(PLOT_RECORD)/density.txt doc/dnl_inl_ss_cold.png \
+		--title "make linearity CORNER=ss, sample $(PLOT_SAMPLE) (model)"
+	python3 scripts/plot_linearity.py spectrum $(PLOT_SPECTRUM)/spectrum.txt doc/spectrum_ss_cold.png \
+		--title "make linearity CORNER=ss, sample $(PLOT_SAMPLE), 1.62 V, 0.97 MHz, -0.5 dBFS (model)"

@@ -69,8 +69,9 @@ CW5 drive_enb  VSS 60f ; estimated wiring, twenty drivers
 * Rising-edge delay that gives the CDAC its settling time. Every stage is
 * gated by the request, so the whole line clears within one gate delay when
 * CLKC_REQ falls and a short reset can never leave a runt clock. The routed
-* logic sets the capacitors 3.6 ns after it drops the request at the slow
-* corner, which fifteen stages leave about 12 ns to settle at ss_cold.
+* logic sets the capacitors 3.9 ns after it drops the request at the slow
+* corner, and the loaded tenth stage leaves them about 12 ns to settle at
+* ss_cold.
 *
 * The request also waits for drive_en. Started from CLKC_REQ alone, the MSB
 * decision came while the P drivers were still pulling the top plate back
@@ -96,17 +97,8 @@ XL9  stage8 VSS VSS VDD VDD late9 sky130_fd_sc_hd__clkdlybuf4s50_1
 XA9  request late9 VSS VSS VDD VDD stage9 sky130_fd_sc_hd__and2_1
 XL10 stage9 VSS VSS VDD VDD late10 sky130_fd_sc_hd__clkdlybuf4s50_1
 XA10 request late10 VSS VSS VDD VDD stage10 sky130_fd_sc_hd__and2_1
-XL11 stage10 VSS VSS VDD VDD late11 sky130_fd_sc_hd__clkdlybuf4s50_1
-XA11 request late11 VSS VSS VDD VDD stage11 sky130_fd_sc_hd__and2_1
-XL12 stage11 VSS VSS VDD VDD late12 sky130_fd_sc_hd__clkdlybuf4s50_1
-XA12 request late12 VSS VSS VDD VDD stage12 sky130_fd_sc_hd__and2_1
-XL13 stage12 VSS VSS VDD VDD late13 sky130_fd_sc_hd__clkdlybuf4s50_1
-XA13 request late13 VSS VSS VDD VDD stage13 sky130_fd_sc_hd__and2_1
-XL14 stage13 VSS VSS VDD VDD late14 sky130_fd_sc_hd__clkdlybuf4s50_1
-XA14 request late14 VSS VSS VDD VDD stage14 sky130_fd_sc_hd__and2_1
-XL15 stage14 VSS VSS VDD VDD late15 sky130_fd_sc_hd__clkdlybuf4s50_1
-XA15 request late15 VSS VSS VDD VDD stage15 sky130_fd_sc_hd__and2_1
-XCK  stage15 VSS VSS VDD VDD clk sky130_fd_sc_hd__buf_4
+XCL10 late10 VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; slows the last delay cell, five stages' worth of delay at far less simulation cost
+XCK  stage10 VSS VSS VDD VDD clk sky130_fd_sc_hd__buf_4
 
 CW6 clk VSS 10f ; estimated wiring
 

@@ -384,9 +384,12 @@ the change was kept.
      - major
      - The testbenches carry the flow's VALID-to-CLKC_REQ delay on every
        output and the rest of the slowest delay on every output but
-       CLKC_REQ. The comparator clock's rising-edge delay grew from nine to
-       fifteen stages. The settling time is measured from the last change of
-       a capacitor control at the core's pins, and is 11.96 ns at ss_cold.
+       CLKC_REQ. The comparator clock's rising-edge delay gained a tenth
+       stage, whose delay cell drives 11 um by 11 um of MIM. The settling
+       time is measured from the last change of a capacitor control at the
+       core's pins, and is 12.5 ns at ss_cold and 3.8 ns at ff_hot (one
+       conversion at VIN = VDD each, before the final run). Six plain stages
+       gave 12.0 ns at ss_cold for 40 % more simulation time.
      - convert (min_settle_ns, conversion_time) and ramp at every corner
    * - 26
      - The M-side drivers took UP, DN and BOOST through plain kit cells. In

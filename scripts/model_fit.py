@@ -356,6 +356,17 @@ def environment(name):
     return value
 
 
+def run_conditions():
+    """(header, netlist, run folder, VDD, temperature) that signoff gives a command."""
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    try:
+        vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise FitError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    return header, netlist, folder, vdd, temp
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--params", required=True, help="parameter file to write")

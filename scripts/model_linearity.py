@@ -46,14 +46,7 @@ def measure(mode, codes, record, extra=()):
 
 def main():
     try:
-        header = model_fit.environment("SIGNOFF_HEADER")
-        netlist = model_fit.environment("SIGNOFF_NETLIST")
-        folder = Path(model_fit.environment("SIGNOFF_DIR"))
-        try:
-            vdd = float(model_fit.environment("SIGNOFF_VDD"))
-            temp = float(model_fit.environment("SIGNOFF_TEMP"))
-        except ValueError:
-            raise model_fit.FitError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+        header, netlist, folder, vdd, temp = model_fit.run_conditions()
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
         # Fit on this sample

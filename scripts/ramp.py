@@ -38,15 +38,11 @@ def transistor_code(header, netlist, folder, vdd, fraction):
 
 def main():
     try:
-        header = model_fit.environment("SIGNOFF_HEADER")
-        netlist = model_fit.environment("SIGNOFF_NETLIST")
-        folder = Path(model_fit.environment("SIGNOFF_DIR"))
+        header, netlist, folder, vdd, temp = model_fit.run_conditions()
         try:
-            vdd = float(model_fit.environment("SIGNOFF_VDD"))
-            temp = float(model_fit.environment("SIGNOFF_TEMP"))
             fraction = float(model_fit.environment("SIGNOFF_VIN_FRAC"))
         except ValueError:
-            raise model_fit.FitError("SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_VIN_FRAC must be numbers") from None
+            raise model_fit.FitError("SIGNOFF_VIN_FRAC must be a number") from None
 
         # Transistors
         record, transistor_cpu = transistor_code(header, netlist, folder / "transistor", vdd, fraction)
