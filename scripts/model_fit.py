@@ -243,8 +243,11 @@ def fit(header, netlist, work, vdd, temp):
     # Comparator offset on the run's mismatch sample. Half an LSB lies inside
     # the offset spread of a sample, so the decision times and the .noise
     # estimate are taken with mismatch switched off.
+    # Nine bisection steps resolve 47 uV, far below a sample's offset, in
+    # three quarters of the row's own run.
     figures, _, cpu["comparator_offset"] = run_deck(
-        "comparator_offset", compose(ROOT / "benches/comparator_offset.sp", header, netlist), work)
+        "comparator_offset", compose(ROOT / "benches/comparator_offset.sp", header, netlist,
+                                     overrides={"steps": 9}), work)
     mid, high = need(figures, ["offset_mv", "offset_high_mv"], "comparator_offset")
     take({"offset_mid_mv": mid, "offset_high_mv": high}, "comparator_offset")
 

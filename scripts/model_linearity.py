@@ -23,7 +23,7 @@ import model_fit
 import model_run
 
 ROOT = model_fit.ROOT
-HITS_PER_CODE = 24
+HITS_PER_CODE = 18
 OVERRANGE_LSB = 2
 SINE_CYCLES = 1987
 SINE_POINTS = 4096

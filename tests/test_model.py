@@ -265,8 +265,8 @@ class FitTest(unittest.TestCase):
             self.assertEqual(model_linearity.main(), 1)
 
     def test_linearity_ramp_is_slow_enough(self):
-        # 24 conversions per LSB over 1028 LSB, end points included
-        self.assertEqual(model_linearity.ramp_points(), 24673)
+        # 18 conversions per LSB over 1028 LSB, end points included
+        self.assertEqual(model_linearity.ramp_points(), 18505)
         self.assertGreaterEqual((model_linearity.ramp_points() - 1) / (1024 + 2 * model_linearity.OVERRANGE_LSB), 16)
 
 

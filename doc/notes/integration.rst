@@ -125,6 +125,14 @@ comparator decides on the floating top plates, and its cause has not been
 found yet. It will show in the model as a step of about half an LSB at code
 512 and must be measured there.
 
+The model's fit later showed that the P and M top-plate totals agree within
+0.1 fF, so the boost step does not cause it, and that the plates agree with
+the model within 0.1 mV before each of the last decisions. The shift comes
+from the comparator's kickback on the floating plates within 0.2 ns of the
+clock edge, which depends on the drivers' state as well as the common mode
+(note on the real-number model, section 7). The model leaves it out, so
+model_agreement is met with no margin at tt and ff_hot.
+
 9 Simulation time after the CDAC change
 ---------------------------------------
 

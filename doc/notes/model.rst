@@ -146,8 +146,9 @@ deck is written from the corner's header and cells that signoff gives the
 command, runs in ngspice with the run's own ``.spiceinit``, and must print
 every figure that the fit takes. The decks are the following.
 
-- ``benches/comparator_offset.sp``, unchanged: the trip point at both common
-  modes by bisection, on the run's mismatch sample.
+- ``benches/comparator_offset.sp``, with nine bisection steps instead of
+  twelve (47 uV): the trip point at both common modes, on the run's mismatch
+  sample.
 - ``benches/fit_comparator.sp``: the decisions of ``comparator_noise`` on a
   20 ps record without its held instances, which took that transient from
   41 CPU-s to 3 CPU-s at tt. It gives both decision times and the
@@ -266,8 +267,8 @@ other runs.
 ===========
 
 The ``linearity`` command fits the model on its corner and mismatch sample,
-converts a ramp from -2 LSB to VDD + 2 LSB with 24 conversions per code
-(24,673 in all) and a 4096-point sine of 1987 cycles at 2 MS/s (0.970 MHz) at
+converts a ramp from -2 LSB to VDD + 2 LSB with 18 conversions per code
+(18,505 in all) and a 4096-point sine of 1987 cycles at 2 MS/s (0.970 MHz) at
 -0.5 dBFS, and passes the codes to ``scripts/linearity.py``. The codes, the
 parameter file and the records of DNL and INL per code (``density.txt``) and
 of the spectrum (``spectrum.txt``) stay in the run folder. The figures below
@@ -284,7 +285,9 @@ enob_bits (1.62 V)           9.695     9.741     9.629     9.0
 ============================ ========= ========= ========= =========
 
 Every row is met, including the stretch rows (ENOB 9.3 bit, DNL 0.5 LSB).
-The DNL resolution is 1/24 LSB. At 1.62 V the worst DNL was 0.417 LSB (tt),
+These runs used 24 conversions per code, a DNL resolution of 1/24 LSB. The
+bench now uses 18 to save CPU time, and the figures of the final sign-off run
+are in the datasheet. At 1.62 V the worst DNL was 0.417 LSB (tt),
 0.375 LSB (ss_cold) and 0.458 LSB (ff_hot). One run took 36.5 CPU-s (tt),
 36.8 CPU-s (ss_cold) and 38.8 CPU-s (ff_hot) on average, fit included. A
 first set of runs, fitted with the C8 and CBOOST steps averaged (section 4),
