@@ -224,10 +224,14 @@ unit:
 
 test: all unit signoff
 
+# Four runs side by side. Eight on eight cores took half as much CPU time
+# again for each run, and the CI machine has two cores.
+SIGNOFF_JOBS ?= 4
+
 signoff: all
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		echo "signoff run $$config"; signoff run $$config || exit 1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 clean:
@@ -259,23 +263,24 @@ logic:
 # Datasheet plots
 # ----------------------------------------------------------------------------
 
-# The plots come from the runs that the datasheet names: the ss_cold convert
-# at VDD/2 (make convert VIN=0.81 CORNER=ss VDD=1.62 TEMP=-40) and the ss_cold
-# linearity record (make linearity CORNER=ss) of sample PLOT_SAMPLE.
-PLOT_SAMPLE  ?= 9
-PLOT_CONVERT := $(BUILD)/signoff/annex_dial.sim.convert/spec/convert/ss_cold_temp_-40.0_vdd_1.62_vin_frac_0.5/conversion.dat
-PLOT_RECORD  := $(MODEL_BUILD)/linearity.ss/spec/linearity/ss_cold_sample_$(PLOT_SAMPLE)
-PLOT_SPECTRUM := $(MODEL_BUILD)/linearity.ss/spec/linearity/ss_cold_vdd_1.62_sample_$(PLOT_SAMPLE)
+# The plots come from the sign-off run of make signoff (or .ci/run): the
+# ss_cold conversion at VDD/2 and the ss_cold linearity records of sample
+# PLOT_SAMPLE, the worst for DNL.
+PLOT_SAMPLE   ?= 1
+PLOT_RUN      := $(BUILD)/signoff/annex_dial/spec
+PLOT_CONVERT  := $(PLOT_RUN)/convert/ss_cold_vin_frac_0.5/conversion.dat
+PLOT_RECORD   := $(PLOT_RUN)/linearity/ss_cold_sample_$(PLOT_SAMPLE)
+PLOT_SPECTRUM := $(PLOT_RUN)/linearity/ss_cold_vdd_1.62_sample_$(PLOT_SAMPLE)
 
 .PHONY: plots
 
 plots: picture
 	@for record in $(PLOT_CONVERT) $(PLOT_RECORD)/density.txt $(PLOT_SPECTRUM)/spectrum.txt; do \
-		[ -f $$record ] || { echo "make: $$record is missing; run the convert and linearity targets named above"; exit 1; }; \
+		[ -f $$record ] || { echo "make: $$record is missing; run make signoff first"; exit 1; }; \
 	done
 	python3 scripts/plot_conversion.py $(PLOT_CONVERT) doc/conversion_ss_cold.png --vdd 1.62 \
-		--title "make convert VIN=0.81 CORNER=ss VDD=1.62 TEMP=-40 (schematic, extracted comparator)"
+		--title "sign-off run, convert at ss_cold, VIN = VDD/2 (schematic, extracted comparator)"
 	python3 scripts/plot_linearity.py density $(PLOT_RECORD)/density.txt doc/dnl_inl_ss_cold.png \
-		--title "make linearity CORNER=ss, sample $(PLOT_SAMPLE) (model)"
+		--title "sign-off run, linearity at ss_cold, sample $(PLOT_SAMPLE) (model)"
 	python3 scripts/plot_linearity.py spectrum $(PLOT_SPECTRUM)/spectrum.txt doc/spectrum_ss_cold.png \
-		--title "make linearity CORNER=ss, sample $(PLOT_SAMPLE), 1.62 V, 0.97 MHz, -0.5 dBFS (model)"
+		--title "sign-off run, linearity at ss_cold, sample $(PLOT_SAMPLE), 1.62 V, 0.97 MHz, -0.5 dBFS (model)"
