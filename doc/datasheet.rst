@@ -80,16 +80,16 @@ TDEC        output    test-mode decision, high when VIN is at or above the TCODE
 
 Every figure of section 5 holds over the conditions below.
 
-==================== ============= =============================================
-Parameter            Range         Note
-==================== ============= =============================================
+==================== =============== =============================================
+Parameter            Range           Note
+==================== =============== =============================================
 VDD                  1.62 to 1.98 V
 Temperature          -40 to 85 C
 VIN                  0 to VDD
-Sample rate          up to 2 MS/s  at least 150 ns of tracking before each edge
-Tracking phase       at most 1 ms  see section 7
+Sample rate          up to 2 MS/s    at least 150 ns of tracking before each edge
+Tracking phase       at most 1 ms    see section 7
 IBIAS                10 uA
-==================== ============= =============================================
+==================== =============== =============================================
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (slow process, high
 resistors and capacitors, 1.62 V, -40 C) and ff_hot (fast process, low
@@ -100,7 +100,71 @@ resistors and capacitors, 1.98 V, 85 C).
 5 Electrical characteristics
 ============================
 
-@@
+The table below holds every row of the sign-off run of CI (``.ci/run``, in a
+fresh clone), worst over its corners, inputs and mismatch samples. The
+source column says what was simulated: the transistor schematics with the
+comparator's extracted layout (schematic), the comparator's extracted layout
+alone (extracted), the real-number model fitted at the same corner (model),
+or the logic's flow and testbench (logic). The rows marked own are the
+project's own, and the others are the specification's.
+
+=========================== ====================================== ============ ============ ======================== =========
+Parameter                   Condition                              Limit        Value        Worst at                 Source
+=========================== ====================================== ============ ============ ======================== =========
+Resolution                                                         10 bit       10 bit
+Code error                  eight inputs over the range, tt        ≤ 1 LSB      1 LSB        codes 700, 870, 1020     schematic
+Code error                  eight inputs, every corner             ≤ 2 LSB      1 LSB        tt                       schematic
+Conversion time             sampling edge to DONE, 2 MS/s          ≤ 350 ns     228.9 ns     ss_cold, VIN = VDD       schematic
+Comparator common mode      abs(Vcm - VDD/2) / VDD, every decision ≤ 0.16666    0.1262       ss_cold, VIN = VDD       schematic
+DNL                         ten mismatch samples                   ≤ 0.9 LSB    0.389 LSB    ss_cold                  model
+INL                         ten mismatch samples                   ≤ 1.0 LSB    0.435 LSB    ss_cold                  model
+ENOB                        0.97 MHz, -0.5 dBFS, 1.62 V            ≥ 9.0 bit    9.637 bit    ff_hot                   model
+ENOB, stretch               as above                               ≥ 9.3 bit    9.637 bit    ff_hot                   model
+DNL, stretch                as above                               ≤ 0.5 LSB    0.389 LSB    ss_cold                  model
+Model against transistors   eight ramp inputs                      ≤ 1 LSB      1 LSB        tt, ff_hot               model
+Comparator noise            .noise estimate, 1.62 V                ≤ 0.35 LSB   0.181 LSB    ff_hot                   extracted
+Comparator offset sigma     20 mismatch samples                    ≤ 5 mV       1.147 mV     ff_hot                   extracted
+Test-mode offset reading    against the direct offset, 2 samples   ≤ 1 LSB      0.41 LSB     tt                       schematic
+Power, transistors          2 MS/s, tt                             ≤ 0.6 mW     0.217 mW     VIN = VDD/2              schematic
+Power, logic                2 MS/s, tt, activity below                          0.079 mW                              logic
+VCM buffer phase margin     real load                              ≥ 60 deg     127.3 deg    ss_cold                  schematic
+VCMT error at sampling      after the opposite input (own)         ≤ 10 mV      2.17 mV      ff_hot, VIN = 0          schematic
+P-array on-resistance       after 1 ms of tracking (own)           ≤ 1000 Ohm   130.0 Ohm    ss_cold                  schematic
+Fitted array DNL            model, noise set to zero (own)         ≤ 0.5 LSB    0.050 LSB    ss_cold                  model
+Device voltage              any own MOS device, 1.98 V (own)       ≤ 1.98 V     2.097 V      ss_cold, not met         schematic
+Logic testbench             1030 conversions, 91 test cycles       0 failures   0                                     logic
+Reset test                  unknown outputs after reset, Icarus    0            0                                     logic
+Setup slack                 slow and fast corners, 5 % derate      ≥ 0 ns       0.105 ns     fast                     logic
+Hold slack                  slow and fast corners, 5 % derate      ≥ 0 ns       0.299 ns     fast                     logic
+Route violations            detailed route and antennas            0            0                                     logic
+=========================== ====================================== ============ ============ ======================== =========
+
+The macro's power at tt and 2 MS/s is therefore 0.217 mW in the transistors
+and 0.079 mW in the logic, 0.296 mW in all. The transistor figure is read from
+the supply and reference currents of the whole-circuit testbench, in which the
+logic runs in d_cosim and draws nothing. The logic figure is OpenROAD's
+estimate on the routed logic at tt, with EX_CLK at 2 MHz, VALID at a mean of
+20 MHz and DEC changing at half of the decisions.
+
+The plots below come from the same sign-off run. The first shows one
+conversion of VIN = VDD/2 at ss_cold on the transistors. The other two show
+the model on the mismatch sample with the largest DNL at ss_cold.
+
+.. figure:: conversion_ss_cold.png
+
+   Top plates of one conversion at ss_cold, VIN = VDD/2 (schematic, extracted
+   comparator)
+
+.. figure:: dnl_inl_ss_cold.png
+
+   DNL and INL from the code density of a slow ramp, 18 conversions a code,
+   ss_cold, sample 1 (model)
+
+.. figure:: spectrum_ss_cold.png
+
+   Spectrum of a 4096-point record, 0.97 MHz at -0.5 dBFS, 1.62 V, ss_cold,
+   sample 1, ENOB 9.79 bit (model)
+
 
 6 Timing
 ========
@@ -116,7 +180,29 @@ each of the first nine. After the tenth decision DOUT is loaded, DONE rises and
 the array returns to tracking. DONE falls at the next rising edge of EX_CLK.
 The duty cycle of EX_CLK does not matter.
 
-@@
+The table below gives the time of each decision's VALID after the sampling
+edge, and the end of the conversion, for VIN = VDD/2 (sign-off run,
+schematic with the extracted comparator). The logic's outputs carry the
+routed logic's slow-corner delays at every corner, 1.750 ns from VALID to
+CLKC_REQ and 5.612 ns to the slowest capacitor control.
+
+======================== ========= ========= =========
+Event                    tt        ss_cold   ff_hot
+======================== ========= ========= =========
+First decision (B9)      22.4 ns   34.7 ns   17.8 ns
+Fifth decision (B5)      74.4 ns   116.4 ns  60.1 ns
+Tenth decision (B0)      140.6 ns  220.3 ns  114.3 ns
+DONE                     146.3 ns  226.0 ns  120.0 ns
+Least settling time      5.8 ns    12.5 ns   3.8 ns
+======================== ========= ========= =========
+
+The settling time runs from the last change of a capacitor control at the
+analog core's pins to the next comparator clock. The slow corner's gap of
+3.9 ns between CLKC_REQ and the capacitor controls is kept at tt and ff_hot,
+where the routed logic has less, so the figures there are pessimistic. A tracking phase of at
+least 150 ns must follow DONE before the next rising edge of EX_CLK, which
+holds at 2 MS/s at every corner.
+
 
 6.2 Test mode
 -------------
@@ -125,8 +211,8 @@ With TM high, each rising edge of EX_CLK ends sampling as in a conversion.
 The logic sets the DAC to the state in which a conversion would decide the
 transition into code TCODE, clocks the comparator once, puts the decision on
 TDEC and returns to sampling. TM and TCODE are taken at the rising edge of
-EX_CLK. TDEC is valid from the rising edge of DONE until the end of the next
-test-mode cycle.
+EX_CLK. TDEC is valid while DONE is high and holds until the decision of the
+next test-mode cycle.
 
 7 Tracking rule
 ===============
@@ -138,7 +224,14 @@ normal or test mode, the first conversion must be discarded. The next one is
 valid. A reset is not a pause, because SAMPLE stays low in reset and every
 bootstrap capacitor is charged before the first tracking phase.
 
-@@
+The rule was checked on the whole circuit at ss_cold, where the leakage is
+largest (the tracking-pause testbench of ``make crossings``, schematic with
+the extracted comparator, before the changes of the last design review).
+After 1 ms of tracking the conversion was exact. After 100 ms, with VIN
+stepped 150 ns before the sampling edge, the first conversion gave 511 for an
+ideal 256 and the next one was exact. The on-resistance of the P array at
+VDD/2 after 1 ms of tracking is in section 5 (tracking_hold).
+
 
 8 Test mode and offset reading
 ==============================
@@ -155,7 +248,15 @@ mid-scale common mode, and the search resolves finer than one code. The
 offset is that level less VDD/2, referred to the input. Any other transition
 level is read by sweeping VIN at its TCODE.
 
-@@
+The testmode_offset row of section 5 compares the test-mode reading at
+TCODE = 0x200 with the comparator's own offset, found by driving the top
+plates directly in the same run. At TCODE = 0x300 the reading was 0.86 LSB
+and 1.05 LSB below the ideal transition on the two mismatch samples at tt
+(``make testmode TCODE=0x300``, schematic with the extracted comparator, a run
+before the final sign-off run). Normal conversions show the same shift above
+mid-scale, from the comparator's kickback on the floating top plates, which
+the model leaves out.
+
 
 9 Layout
 ========
@@ -179,4 +280,26 @@ with no violation.
 10 Not yet met
 ==============
 
-@@
+One row is not met, and it is the project's own. The largest voltage across
+a MOS device of the project's own cells exceeds 1.98 V by about 0.1 V for
+about a nanosecond at edges, mostly when the MSB step moves the top plate
+while the other bottom plates are held at a rail (device_voltage in section
+5). Three attempts brought the worst case from 2.134 V to 2.091 V. The
+remaining overshoot would need the largest drivers slowed or the held ones
+strengthened, which costs settling margin, and it was not tried. The
+exceptions are listed in the note on the sampling switches and bottom-plate
+drivers, section 5.
+
+Other limits of this release are the following.
+
+- The unit-capacitor array, the VCM buffer and the switches are not drawn.
+  Only the comparator is extracted.
+- The model leaves out the comparator's kickback on the floating top plates,
+  so it converts exactly where the transistors read codes 700, 870 and 1020
+  one code high at tt (and 512 at ff_hot), and model_agreement is met with no
+  margin.
+- The comparator noise is an estimate from .noise, because ngspice has no
+  periodic noise analysis.
+- The logic's delays are taken from its slow corner at every corner of the
+  whole-circuit testbenches.
+

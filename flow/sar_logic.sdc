@@ -85,8 +85,8 @@ set_output_delay 0 -clock EX_CLK [get_ports {dout[*] done tdec}]
 # ----------------------------------------------------------------------------
 
 # The VALID domain reads the start toggle at the first decision, which comes
-# after the sampling phases and the first comparator clock, 31.6 ns after the
-# sampling edge at ss_cold and 17.2 ns at ff_hot. One decision cycle is allowed.
+# after the sampling phases and the first comparator clock, 32.5 ns after the
+# sampling edge at ss_cold and 17.1 ns at ff_hot. One decision cycle is allowed.
 set_max_delay $valid_period -from [get_clocks EX_CLK] -to [get_clocks VALID]
 
 # The last VALID edge of a conversion comes at least 150 ns before the next

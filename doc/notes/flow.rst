@@ -31,6 +31,14 @@ DEC ahead of VALID, least of four changes       0.367 ns   0.145 ns
 DEC held after VALID, least                     18.7 ns    10.6 ns
 =============================================== ========== ==========
 
+These runs were made while the comparator clock's delay had fifteen plain
+stages. With its final tenth stage loaded by MIM and the delays of the last
+flow run (1.750 ns and 5.612 ns), the sign-off run gives a shortest cycle of
+19.95 ns at ss_cold and 10.38 ns at ff_hot, a first VALID 32.5 ns and
+17.1 ns after the sampling edge, and a DEC lead of 0.368 ns and 0.143 ns.
+The constraints below therefore stay on the safe side, the DEC lead at the
+fast corner only just.
+
 The ff_hot runs carry the slow corner's logic delays, so the real cycle at
 the fast corner is shorter by about twice the difference in the request
 delay (1.75 ns slow, 0.54 ns fast), near 8.3 ns. The constraints use
@@ -53,7 +61,7 @@ specification's 350 ns. The crossings are timed as the design uses them.
 =============================== ======================== ====================================================
 Path                            Constraint               Reason
 =============================== ======================== ====================================================
-EX_CLK to VALID (start toggle)  max delay, one period    first decision comes 17.2 ns or more after the sampling edge
+EX_CLK to VALID (start toggle)  max delay, one period    first decision comes 17.1 ns or more after the sampling edge
 EX_CLK to VALID, hold           false path               last VALID edge is at least 150 ns before the next sampling edge
 VALID to EX_CLK (busy)          max delay 150 ns         a conversion ends at least 150 ns before the next sampling edge
 VALID to EX_CLK, hold           false path               first VALID edge follows a sampling edge by the sampling phases

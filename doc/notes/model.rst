@@ -255,6 +255,13 @@ ff_hot     3 150 300 511 513 701 871 1021  1 (codes 512, 700, 870,     123.5-124
                                            1020)                       115.6-115.9
 ========== =============================== =========================== ================== ===============
 
+These runs were made while the comparator clock's delay had fifteen plain
+stages. The sign-off run of CI, with the final delay, gave the same codes on
+the transistors and the model at every input and corner, with conversion
+times of 146.1 ns to 147.3 ns (tt), 224.8 ns to 229.8 ns (ss_cold) and
+119.7 ns to 120.1 ns (ff_hot) on the transistors against 144.9 ns to
+145.4 ns, 227.0 ns to 228.0 ns and 112.6 ns to 113.0 ns on the model.
+
 The model gave the ideal code at every input and corner. Its conversion time
 follows the transistors within 4 ns at tt and ss_cold. At ff_hot it is 8 ns
 short, which was not examined. The limit of 1 LSB is met at every corner,
