@@ -119,19 +119,25 @@ def derate_pct(found):
     return round(100 * min(late, early), 2)
 
 
-def logic_delay(text):
-    """(port, ns): the slowest control of the analog core after its clock edge.
-
-    Reads the 'Actual Delay' column of report_checks -format end, which every
-    control of the core must appear in."""
-    delays = {}
+def output_delays(text):
+    """[(port, ns)] from the 'Actual Delay' column of report_checks -format end."""
+    rows = []
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 5 and words[1] == "(output)":
             try:
-                delays[words[0]] = max(delays.get(words[0], float("-inf")), float(words[3]))
+                rows.append((words[0], float(words[3])))
             except ValueError:
                 raise ReportError(f"unreadable delay in '{line.strip()}'") from None
+    return rows
+
+
+def logic_delay(text):
+    """(port, ns): the slowest control of the analog core after its clock edge,
+    which every control of the core must appear in."""
+    delays = {}
+    for port, delay in output_delays(text):
+        delays[port] = max(delays.get(port, float("-inf")), delay)
     missing = [port for port in CORE_OUTPUTS if port not in delays]
     if missing:
         raise ReportError(f"the logic delay report lacks {', '.join(missing)}")
@@ -141,19 +147,12 @@ def logic_delay(text):
 
 def request_delay(text):
     """ns from the VALID pin to CLKC_REQ, from report_checks -format end."""
-    delay = None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 5 and words[:2] == ["clkc_req", "(output)"]:
-            if delay is not None:
-                raise ReportError("the request delay report holds two clkc_req rows")
-            try:
-                delay = float(words[3])
-            except ValueError:
-                raise ReportError(f"unreadable delay in '{line.strip()}'") from None
-    if delay is None:
+    delays = [delay for port, delay in output_delays(text) if port == "clkc_req"]
+    if not delays:
         raise ReportError("the request delay report has no clkc_req row")
-    return delay
+    if len(delays) > 1:
+        raise ReportError("the request delay report holds two clkc_req rows")
+    return delays[0]
 
 
 def antenna_violations(text):

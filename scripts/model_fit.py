@@ -359,15 +359,20 @@ def environment(name):
     return value
 
 
-def run_conditions():
-    """(header, netlist, run folder, VDD, temperature) that signoff gives a command."""
+def corner_conditions():
+    """(header, netlist, VDD, temperature) that signoff gives a command."""
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
     try:
         vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
     except ValueError:
         raise FitError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
-    return header, netlist, folder, vdd, temp
+    return header, netlist, vdd, temp
+
+
+def run_conditions():
+    """(header, netlist, run folder, VDD, temperature) that signoff gives a command."""
+    header, netlist, vdd, temp = corner_conditions()
+    return header, netlist, Path(environment("SIGNOFF_DIR")), vdd, temp
 
 
 def main(arguments):
@@ -378,11 +383,7 @@ def main(arguments):
     options = parser.parse_args(arguments)
     started = time.time()
     try:
-        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-        try:
-            vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
-        except ValueError:
-            raise FitError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+        header, netlist, vdd, temp = corner_conditions()
         corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
         if os.environ.get("SIGNOFF_SEED"):
             corner += f", mismatch seed {os.environ['SIGNOFF_SEED']}"
