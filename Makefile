@@ -224,9 +224,10 @@ unit:
 
 test: all unit signoff
 
-# Four runs side by side. Eight on eight cores took half as much CPU time
-# again for each run, and the CI machine has two cores.
-SIGNOFF_JOBS ?= 4
+# Two runs side by side, as the CI machine has two cores. More runs side by
+# side raise each run's CPU time on a shared machine: eight on eight cores
+# took half as much again for each run.
+SIGNOFF_JOBS ?= 2
 
 signoff: all
 	@for config in signoff/*.toml; do \

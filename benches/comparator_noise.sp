@@ -155,7 +155,9 @@ alter lfeedhp 1e-9
 alter lfeedhn 1e-9
 save v(clk) v(clk2) v(clk3) v(clk4) v(decm) v(validm) v(dech) v(validh) v(decl) v(validl) v(deck) v(validk)
 save v(xmid.latchp) v(xmid.latchn) v(xhigh.latchp) v(xhigh.latchn) v(xmid.delay1) v(xmid.delay2)
-tran 2p 20n
+* A largest step of 20 ps gave the integration times of a 2 ps step within
+* 0.03 % and the same noise_lsb, in 15 CPU-s against 47 (tt, 1.62 V)
+tran 20p 20n
 
 let half = supply/2
 let common_mid  = (v(xmid.latchp)+v(xmid.latchn))/2

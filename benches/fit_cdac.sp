@@ -7,6 +7,14 @@ fit_cdac: capacitors, top-plate parasitics and tracking time constant of the CDA
 
 .csparam supply = {vdd}
 
+* Largest time step. The tracking time constants and CBOOST steps agreed
+* within 0.1 % at 1 ns, 0.5 ns, 0.2 ns, 0.1 ns and 0.05 ns (scratch runs at
+* tt, not kept). The kickback figure did not: 0.28 mV at 1 ns, 0.19 mV at 0.2 ns,
+* 0.446 mV at 0.1 ns and 0.447 mV at 0.05 ns, so the fit reads it only from
+* a run at 0.1 ns.
+.param max_step = 1n
+.csparam max_step = {max_step}
+
 * ----------------------------------------------------------------------------
 * Supplies and sources
 * ----------------------------------------------------------------------------
@@ -83,7 +91,7 @@ save v(vin) v(vdacp) v(vdacm) v(clk) v(xcmp.latchp) v(xcmp.latchn)
 + v(xdac.p_c6a) v(xdac.p_c6b) v(xdac.p_c5a) v(xdac.p_c5b) v(xdac.p_c4a) v(xdac.p_c4b)
 + v(xdac.p_c3a) v(xdac.p_c3b) v(xdac.p_c2a) v(xdac.p_c2b) v(xdac.p_c1a) v(xdac.p_c1b)
 + v(xdac.p_c0a) v(xdac.p_c0b)
-tran 0.2n 240n
+tran $&max_step 240n
 
 * Capacitors of this run, mismatch draw included
 foreach name pboosta pboostb pc8a pc8b pc7a pc7b pc6a pc6b pc5a pc5b pc4a pc4b pc3a pc3b pc2a pc2b pc1a pc1b pc0a pc0b xp mboosta mboostb mc8a mc8b mc7a mc7b mc6a mc6b mc5a mc5b mc4a mc4b mc3a mc3b mc2a mc2b mc1a mc1b mc0a mc0b xm
@@ -115,10 +123,11 @@ echo "track_tau_ns_50 = $&tau50"
 echo "track_tau_ns_75 = $&tau75"
 echo "track_tau_ns_95 = $&tau95"
 
-* Kickback of the floating plates. The comparator decides on the mean of
-* its input over the integration phase, from the clock edge until the mean
-* of the latch nodes falls to VDD/2, so the figure is the mean change of
-* VDACM - VDACP over that window against its level 0.2 ns before the clock.
+* Kickback of the floating plates, read by the fit only at max_step = 0.1n.
+* The comparator decides on the mean of its input over the integration phase,
+* from the clock edge until the mean of the latch nodes falls to VDD/2, so the
+* figure is the mean change of VDACM - VDACP over that window against its
+* level 0.2 ns before the clock.
 let half = supply / 2
 let across = v(vdacm) - v(vdacp)
 let latch = (v(xcmp.latchp) + v(xcmp.latchn)) / 2

@@ -4,9 +4,8 @@ fit_comparator: comparator decision times, for the model fit
 * ----------------------------------------------------------------------------
 
 * The decisions of the comparator_noise testbench, without its held
-* instances and on a 20 ps record instead of 2 ps. The held instances, shorted
-* by 1 nH feeds, took the transient to 17 CPU-s at tt. The integration times
-* set the bandwidth of fit_noise.sp.
+* instances, which took that transient to 17 CPU-s at tt even shorted by
+* 1 nH feeds. The integration times set the bandwidth of fit_noise.sp.
 
 .param lsb    = {vdd/2048}
 .param cmmid  = {vdd/2}

@@ -228,8 +228,10 @@ def capacitor_parameters(capacitors, figures, vdd):
     return parameters, totals
 
 
-def fit(header, netlist, work, vdd, temp):
-    """Parameters in file order, the bench of each, derived figures and CPU seconds."""
+def fit(header, netlist, work, vdd, temp, kickback=False):
+    """Parameters in file order, the bench of each, derived figures and CPU
+    seconds. kickback runs fit_cdac at the step that its kickback figure
+    needs, and records that figure among the derived ones."""
     work = Path(work)
     parameters, sources, derived, cpu = {}, {}, {}, {}
 
@@ -267,7 +269,8 @@ def fit(header, netlist, work, vdd, temp):
 
     # CDAC
     figures, capacitors, cpu["fit_cdac"] = run_deck(
-        "fit_cdac", compose(ROOT / "benches/fit_cdac.sp", header, netlist), work)
+        "fit_cdac", compose(ROOT / "benches/fit_cdac.sp", header, netlist,
+                            overrides={"max_step": "0.1n"} if kickback else None), work)
     capacitor_values, totals = capacitor_parameters(capacitors, figures, vdd)
     take(capacitor_values, "fit_cdac")
     taus = need(figures, [f"track_tau_ns_{point}" for point in ("05", "25", "50", "75", "95")], "fit_cdac")
@@ -276,8 +279,9 @@ def fit(header, netlist, work, vdd, temp):
     take(dict(zip([f"track_tau_ns_{point}" for point in ("05", "25", "50", "75", "95")], taus)), "fit_cdac")
     # The kickback of the floating plates depends on the drivers' states as
     # well as the common mode, so it is recorded but not modelled.
-    for name in ("kickback_high_mv", "kickback_high_cm_frac"):
-        derived[name] = need(figures, [name], "fit_cdac")[0]
+    if kickback:
+        for name in ("kickback_high_mv", "kickback_high_cm_frac"):
+            derived[name] = need(figures, [name], "fit_cdac")[0]
     for side, total in totals.items():
         array = sum(capacitors[side + name] for name in CAPACITORS)
         derived[f"a_{side}"] = array / total
@@ -388,7 +392,7 @@ def main(arguments):
         if os.environ.get("SIGNOFF_SEED"):
             corner += f", mismatch seed {os.environ['SIGNOFF_SEED']}"
         work = Path(options.work) if options.work else Path(options.params).parent / "fit"
-        parameters, sources, derived, cpu = fit(header, netlist, work, vdd, temp)
+        parameters, sources, derived, cpu = fit(header, netlist, work, vdd, temp, kickback=True)
         Path(options.params).write_text(params_text(parameters, sources, derived, f"{corner}, {vdd:g} V, {temp:g} C"))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         derived["array_dnl_lsb"] = array_dnl(options.params, vdd, work)

@@ -149,9 +149,9 @@ every figure that the fit takes. The decks are the following.
 - ``benches/comparator_offset.sp``, with nine bisection steps instead of
   twelve (47 uV): the trip point at both common modes, on the run's mismatch
   sample.
-- ``benches/fit_comparator.sp``: the decisions of ``comparator_noise`` on a
-  20 ps record without its held instances, which took that transient from
-  41 CPU-s to 3 CPU-s at tt. It gives both decision times and the
+- ``benches/fit_comparator.sp``: the decisions of ``comparator_noise``
+  without its held instances. On a 20 ps record that took the transient
+  from 17 CPU-s to 3 CPU-s at tt. It gives both decision times and the
   integration times.
 - ``benches/fit_noise.sp``: the held instances and the .noise estimate of
   ``comparator_noise``, integrated up to 1/(2 T_int) from
@@ -178,24 +178,30 @@ sample.
 
 ``make model CORNER=ss`` runs the fit through ``signoff sim`` at the named
 corner and writes ``build/model/ss.params``. The CPU time of the fit is given
-below (``make model``, one ngspice thread, no mismatch).
+below (``signoff sim ... model_fit`` at each corner, the two extremes side by
+side, one ngspice thread, no mismatch). Its ``fit_cdac`` runs at a largest
+step of 0.1 ns for the kickback figure (section 7).
 
 ================== ========= ========= =========
 Deck               tt        ss_cold   ff_hot
 ================== ========= ========= =========
-comparator_offset  6.5       6.0       5.9
-fit_comparator     4.1       2.9       2.6
-fit_noise          0.9       0.6       0.6
-fit_cdac           6.3       7.3       6.3
-fit_vcmt           0.9       0.7       0.6
-fit_timing         4.8       4.6       4.2
-Total, CPU-s       23.5      22.1      20.3
+comparator_offset  6.0       4.8       4.6
+fit_comparator     3.2       2.9       2.6
+fit_noise          0.6       0.6       0.6
+fit_cdac           9.8       9.6       9.6
+fit_vcmt           0.6       0.6       0.8
+fit_timing         3.8       3.7       3.6
+Total, CPU-s       24.0      22.2      21.8
 ================== ========= ========= =========
 
-In a ``ramp`` or ``linearity`` run the same fit took 19 CPU-s to 28 CPU-s,
-with three runs sharing the cores. The fitted values at each corner are given
-below, from the same ``make model`` runs (schematic with the extracted
-comparator, no mismatch).
+In a ``ramp`` or ``linearity`` run the fit runs ``fit_cdac`` at 1 ns and
+leaves the kickback figure out. One ramp run at tt took 18.7 CPU-s for its
+fit on an idle machine (``signoff sim ... ramp --corner tt --at
+vin_frac=0.49951171875``), against 21.8 CPU-s at 0.2 ns. In the sign-off run
+of the CI at commit 0f04e53, four runs side by side, the fits of the ramp
+runs took 21 CPU-s to 37 CPU-s with the 0.2 ns deck. The fitted values at
+each corner are given below, from earlier ``make model`` runs with the 0.2 ns
+deck (schematic with the extracted comparator, no mismatch).
 
 ========================== ========= ========= =========
 Parameter                  tt        ss_cold   ff_hot
@@ -347,13 +353,20 @@ met with no margin. The following was found.
    gated inverters on M), and their impedance during the kick is the likely
    cause, which has not been shown.
 5. ``fit_cdac`` measures the shift with both plates in their mid state near
-   0.62 VDD and records it in the parameter file (``kickback_high_mv``,
-   derived): +0.19 mV at tt, +0.40 mV at ss_cold and +0.21 mV at ff_hot.
-   Applied in a trial as an offset that follows the common mode (with
-   +0.27 mV near VDD/2, from a decision before the CBOOST step), the model
+   0.62 VDD and ``make model`` records it in the parameter file
+   (``kickback_high_mv``, derived): +0.45 mV at tt, +0.37 mV at ss_cold and
+   +0.56 mV at ff_hot (``signoff sim ... model_fit`` at each corner, with
+   the extracted comparator, at a largest time step of 0.1 ns). The figure
+   needs that step: at tt it read 0.28 mV at 1 ns, 0.19 mV at 0.2 ns,
+   0.446 mV at 0.1 ns and 0.447 mV at 0.05 ns. The fits inside the ramp
+   and linearity runs take 1 ns, where the model's parameters agree within
+   0.1 %, and leave the figure out. An earlier trial, with the 0.2 ns
+   figures (+0.19 mV at tt) applied as an offset that follows the common
+   mode (with +0.27 mV near VDD/2, from a decision before the CBOOST step),
    converted codes 3, 150 and 512 one high at tt and 700, 870 and 1020
-   exactly, the reverse of the transistors. The model therefore leaves the
-   shift out until it can be fitted against the state of the array.
+   exactly, the reverse of the transistors. It was not repeated with the
+   0.1 ns figures. The model leaves the shift out until it can be fitted
+   against the state of the array.
 
 
 8 Not covered
