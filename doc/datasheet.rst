@@ -117,9 +117,9 @@ Code error                  eight inputs, every corner             ≤ 2 LSB    
 Conversion time             sampling edge to DONE, 2 MS/s          ≤ 350 ns     228.9 ns     ss_cold, VIN = VDD       schematic
 Comparator common mode      abs(Vcm - VDD/2) / VDD, every decision ≤ 0.16666    0.1262       ss_cold, VIN = VDD       schematic
 DNL                         ten mismatch samples                   ≤ 0.9 LSB    0.389 LSB    ss_cold                  model
-INL                         ten mismatch samples                   ≤ 1.0 LSB    0.435 LSB    ss_cold                  model
-ENOB                        0.97 MHz, -0.5 dBFS, 1.62 V            ≥ 9.0 bit    9.637 bit    ff_hot                   model
-ENOB, stretch               as above                               ≥ 9.3 bit    9.637 bit    ff_hot                   model
+INL                         ten mismatch samples                   ≤ 1.0 LSB    0.431 LSB    tt                       model
+ENOB                        0.97 MHz, -0.5 dBFS, 1.62 V            ≥ 9.0 bit    9.639 bit    ff_hot                   model
+ENOB, stretch               as above                               ≥ 9.3 bit    9.639 bit    ff_hot                   model
 DNL, stretch                as above                               ≤ 0.5 LSB    0.389 LSB    ss_cold                  model
 Model against transistors   eight ramp inputs                      ≤ 1 LSB      1 LSB        tt, ff_hot               model
 Comparator noise            .noise estimate, 1.62 V                ≤ 0.35 LSB   0.181 LSB    ff_hot                   extracted

@@ -199,7 +199,9 @@ leaves the kickback figure out. One ramp run at tt took 18.7 CPU-s for its
 fit on an idle machine (``signoff sim ... ramp --corner tt --at
 vin_frac=0.49951171875``), against 21.8 CPU-s at 0.2 ns. In the sign-off run
 of the CI at commit 0f04e53, four runs side by side, the fits of the ramp
-runs took 21 CPU-s to 37 CPU-s with the 0.2 ns deck. The fitted values at
+runs took 21 CPU-s to 37 CPU-s with the 0.2 ns deck, and in the CI at
+commit 2b18a1a, two runs side by side, 15 CPU-s to 22 CPU-s with the 1 ns
+deck. The fitted values at
 each corner are given below, from earlier ``make model`` runs with the 0.2 ns
 deck (schematic with the extracted comparator, no mismatch).
 

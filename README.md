@@ -84,9 +84,9 @@ Icarus testbenches (logic). The corners are tt (1.8 V, 27 C), ss_cold
 | vcm_buffer_phase_margin | unity-gain phase margin, real load            | ≥ 60 deg   | 127.3 deg    | ss_cold             | schematic |
 | model_agreement         | model against transistors, eight inputs       | ≤ 1 LSB    | 1 LSB        | tt, ff_hot          | model     |
 | dnl                     | largest DNL, ten mismatch samples             | ≤ 0.9 LSB  | 0.389 LSB    | ss_cold, sample 1   | model     |
-| inl                     | largest INL, ten mismatch samples             | ≤ 1.0 LSB  | 0.435 LSB    | ss_cold, sample 3   | model     |
-| enob                    | 0.97 MHz, -0.5 dBFS, 1.62 V                   | ≥ 9.0 bit  | 9.637 bit    | ff_hot, sample 8    | model     |
-| enob_stretch            | as enob                                       | ≥ 9.3 bit  | 9.637 bit    | ff_hot, sample 8    | model     |
+| inl                     | largest INL, ten mismatch samples             | ≤ 1.0 LSB  | 0.431 LSB    | tt, sample 3        | model     |
+| enob                    | 0.97 MHz, -0.5 dBFS, 1.62 V                   | ≥ 9.0 bit  | 9.639 bit    | ff_hot, sample 4    | model     |
+| enob_stretch            | as enob                                       | ≥ 9.3 bit  | 9.639 bit    | ff_hot, sample 4    | model     |
 | dnl_stretch             | as dnl                                        | ≤ 0.5 LSB  | 0.389 LSB    | ss_cold, sample 1   | model     |
 | logic_failures          | failed checks of the logic testbench          | 0          | 0            |                     | logic     |
 | logic_coverage          | conversions checked                           | ≥ 1024     | 1030         |                     | logic     |
@@ -136,21 +136,26 @@ from the comparator's kickback on the floating top plates (whole-circuit
 design notes, section 8), which the model leaves out.
 
 The final CI run (`/usr/bin/time -v .ci/run` in a fresh clone with an empty
-HOME, at commit 0f04e53) exited 0 after 42 min 36 s of wall time on 8 cores
-and took 9,838 s (164 CPU-minutes) of CPU time, user plus system, against the
-budget of 130 CPU-minutes. The budget is not met, and the miss is listed in
-`signoff/pending`. The sign-off run of that CI run ran four testbenches side
-by side. By run folder the time went to the ramp (24 runs, each a
-whole-circuit conversion and a model fit, 47 minutes), the linearity record
-(60 runs, each a model fit and two model runs, 46 minutes), the convert
-testbench (9 runs, 28 minutes), the test-mode search (10 minutes), the
-comparator's offset and noise (12 minutes) and the rest (flow, device
-voltage, sampling switch, fits, faults). The same configuration with eight
-testbenches side by side took 11,042 s in another run, and an earlier one,
-with a longer fit, 7,948 s, so the figure moves by a quarter with the load of
-the machine. One whole-circuit ramp conversion at ss_cold took 77 CPU-s and
-its model fit 24 to 29 CPU-s on an idle machine (`signoff sim ... ramp --corner
-ss_cold --at vin_frac=0.50048828125`).
+HOME, at commit 2b18a1a) exited 0 after 51 min 08 s of wall time on 8 cores
+and took 6,094 s (101.6 CPU-minutes) of CPU time, user plus system, within
+the budget of 130 CPU-minutes. Its sign-off run ran two testbenches side by
+side (`SIGNOFF_JOBS` in the Makefile, 2 by default, as the CI machine has two
+cores). By the figures that each run prints, the 24 ramp runs took 1,257
+CPU-s for their whole-circuit conversions (43 to 62 CPU-s each) and 403 CPU-s
+for their model fits (15 to 22 CPU-s each), and the 60 linearity runs 1,080
+CPU-s for their fits. The other testbenches were not timed one by one.
+
+The CI run at commit 0f04e53 had taken 9,838 CPU-s with four testbenches
+side by side. Three changes made the difference. Two side by side instead of
+four took the ramp conversion at tt and VIN = 0.4995 VDD from 79 to 44 CPU-s
+and its fit from 29 to 16 CPU-s, because this machine's cores are shared and
+each run's CPU time grows with the runs beside it. The fit's CDAC deck takes
+a largest step of 1 ns instead of 0.2 ns inside the ramp and linearity runs
+(model notes, section 4). The comparator_noise transient takes 20 ps instead
+of 2 ps, 15 against 47 CPU-s at tt (the deck of a `signoff sim ...
+comparator_noise --corner tt` run, timed with each step). Earlier CI runs
+with eight side by side took 7,948 and 11,042 CPU-s, so the figure moves by
+a quarter or more with the load of the machine.
 
 One whole-circuit convert run at ss_cold (VIN = VDD/2, a settling conversion
 and the measured one) took 194.5 CPU-s with fifteen plain stages of clock
