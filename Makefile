@@ -224,10 +224,9 @@ unit:
 
 test: all unit signoff
 
-# Two runs side by side, as the CI machine has two cores. More runs side by
-# side raise each run's CPU time on a shared machine: eight on eight cores
-# took half as much again for each run.
-SIGNOFF_JOBS ?= 2
+# One testbench a core. CI runs on the machine that submits, which may have
+# eight cores or two.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: all
 	@for config in signoff/*.toml; do \

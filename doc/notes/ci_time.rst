@@ -1,0 +1,68 @@
+.. ----------------------------------------------------------------------------
+.. ci_time.rst    CPU and wall time of the CI run
+.. ----------------------------------------------------------------------------
+
+=============
+CI run time
+=============
+
+1 Testbenches side by side
+==========================
+
+``.ci/run`` builds the logic and the comparator layout, runs the unit tests
+and then ``signoff run`` on each configuration in ``signoff/``. The sign-off
+run takes ``SIGNOFF_JOBS`` testbenches at a time, one ngspice thread each.
+The Makefile sets it to the number of cores (``nproc``), because CI runs on
+the machine that submits the work, which has eight cores here and may have
+two later. The cores of this machine are shared, so each run's CPU time grows
+with the number of runs beside it, and the CPU figure of a CI run moves by a
+quarter or more with the load of the machine.
+
+2 Earlier CI runs
+=================
+
+The table below lists the full CI runs whose times were recorded, each
+``/usr/bin/time -v .ci/run`` in a fresh clone with an empty HOME on 8 cores.
+CPU time is user plus system.
+
+=========== ======================= ========== ============ ==========================
+Commit      Testbenches at a time   Wall time  CPU-s        Notes
+=========== ======================= ========== ============ ==========================
+189b2fd     eight                   7 min 36   2,977        before the model and flow
+c2015af     eight                   --         7,948        longer fit, wall not kept
+465d0ae     eight                   --         11,042       machine visibly slower
+0f04e53     four                    42 min 36  9,838
+2b18a1a     two                     51 min 08  6,094        cheaper fits, see below
+=========== ======================= ========== ============ ==========================
+
+Three changes took the run at 2b18a1a below the one at 0f04e53. Two
+testbenches side by side instead of four took the ramp conversion at tt and
+VIN = 0.4995 VDD from 79 to 44 CPU-s and its fit from 29 to 16 CPU-s. The
+fit's CDAC deck takes a largest step of 1 ns instead of 0.2 ns inside the
+ramp and linearity runs (note on the real-number model, section 4). The
+comparator_noise transient takes 20 ps instead of 2 ps, 15 against 47 CPU-s
+at tt (the deck of a ``signoff sim ... comparator_noise --corner tt`` run,
+timed with each step). By the figures that each run prints, the 24 ramp runs
+of the run at 2b18a1a took 1,257 CPU-s for their whole-circuit conversions
+(43 to 62 CPU-s each) and 403 CPU-s for their model fits (15 to 22 CPU-s
+each), and the 60 linearity runs 1,080 CPU-s for their fits. The other
+testbenches were not timed one by one.
+
+3 One whole-circuit conversion
+==============================
+
+One convert run at ss_cold (VIN = VDD/2, a settling conversion and the
+measured one) took the CPU times below, each on one ngspice thread.
+
+========================================================= ========= =====================================
+Circuit                                                   CPU-s     Run
+========================================================= ========= =====================================
+first build, before the CDAC change                       309       ``make convert`` at ss_cold, idle
+shared bootstrap, plain drivers, tied halves              76.7      ``make convert`` at ss_cold, idle
+flow delays, M-side gating, fifteen plain delay stages    194.5     ``make convert`` at ss_cold, idle
+final loaded tenth stage of the clock delay               135       ``signoff sim ... convert``, four
+                                                                    at a time, vin_frac = 1.0
+========================================================= ========= =====================================
+
+The ``make convert`` runs were ``/usr/bin/time -v make convert VIN=0.81
+CORNER=ss VDD=1.62 TEMP=-40``.
