@@ -5,7 +5,7 @@
 """Reads the waveforms that the conversion benches write and prints the figures
 of the last conversion in the record, or of every one, as 'name = value' lines.
 
-    conversion.py convert [FILE]               code, timing, common mode, settling
+    conversion.py convert [FILE]               code, timing, common mode, settling, DEC lead
     conversion.py ramp [FILE]                  code error against the ideal code
     conversion.py series LABEL,LABEL [FILE]    code and error of every conversion
 
@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 BITS = 10
-SIGNALS = ["ex_clk", "done", "valid", "clkc_req", "xcore.clk", "xcore.vdacp", "xcore.vdacm", "vcmt"]
+SIGNALS = ["ex_clk", "done", "valid", "dec", "clkc_req", "xcore.clk", "xcore.vdacp", "xcore.vdacm", "vcmt"]
 DOUT = [f"dout{bit}" for bit in range(BITS - 1, -1, -1)]
 CONTROLS = ["boost"] + [f"up{bit}" for bit in range(BITS - 2, -1, -1)] + [f"dn{bit}" for bit in range(BITS - 2, -1, -1)]
 # Top plates are read this long before the clock edge, ahead of any kickback.
@@ -110,6 +110,24 @@ def read_code(data, vdd, end):
                if value_at(data["time"], data[name], end + DOUT_DELAY) > vdd / 2)
 
 
+def dec_leads(time, dec, clocks, decisions, half, end):
+    """Time from DEC's last change to the VALID rise of each decision that
+    changes DEC, negative where DEC moves after VALID.
+
+    A decision runs from its comparator clock to the next one. A decision that
+    repeats the previous bit leaves DEC still and gives no lead."""
+    changes = np.sort(np.concatenate([crossings(time, dec, half, rising) for rising in (True, False)]))
+    leads = []
+    for valid in decisions:
+        earlier, later = clocks[clocks < valid], clocks[clocks > valid]
+        begin = earlier[-1] if len(earlier) else -math.inf
+        finish = later[0] if len(later) else end
+        moved = changes[(changes > begin) & (changes < finish)]
+        if len(moved):
+            leads.append(valid - moved[-1])
+    return leads
+
+
 def analyse(data, vdd):
     """Figures of the conversion that starts at the last EX_CLK rising edge."""
     need(data, ["time", *SIGNALS, *DOUT, *CONTROLS])
@@ -142,6 +160,8 @@ def analyse(data, vdd):
     # pins to the next comparator clock.
     settle = [edge - updates[updates < edge][-1] for edge in clocks if np.any(updates < edge)]
 
+    leads = dec_leads(time, data["dec"], clocks, decisions, half, end)
+
     figures = {}
     if complete:
         figures["code"] = read_code(data, vdd, end)
@@ -155,6 +175,10 @@ def analyse(data, vdd):
     }
     if settle:
         figures["min_settle_ns"] = min(settle) * 1e9
+    if leads:
+        figures["dec_lead_ns"] = min(leads) * 1e9
+    else:
+        print("conversion.py: DEC does not change in the conversion", file=sys.stderr)
     if len(clocks) >= 2:
         step = [value_at(time, data["xcore.vdacp"], edge - LOOK_BACK) - value_at(time, data["xcore.vdacm"], edge - LOOK_BACK)
                 for edge in clocks[:2]]

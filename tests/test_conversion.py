@@ -32,13 +32,17 @@ def pulse_train(time, edges, width, vdd=VDD):
     return values
 
 
-def record(code=665, start=600 * NS, done=830 * NS, levels=None, updates_lead=None, step=0.05, control_lag=0.0):
+def record(code=665, start=600 * NS, done=830 * NS, levels=None, updates_lead=None, step=0.05, control_lag=0.0,
+           dec_bits=None, dec_leads=None):
     """One settling conversion at 100 ns and a measured one at start.
 
     levels: common mode at each of the ten decisions, as volts.
     updates_lead: time from each CLKC_REQ fall to the next clock, ns (nine values).
     step: differential change between the first two decisions, volts.
-    control_lag: capacitor controls change this long after CLKC_REQ falls, ns."""
+    control_lag: capacitor controls change this long after CLKC_REQ falls, ns.
+    dec_bits: DEC after each decision, the bits of code by default, with DEC
+    starting opposite the first.
+    dec_leads: DEC crosses VDD/2 this long before VALID does, ns (ten values)."""
     time = np.arange(0, 1000 * NS, 0.05 * NS)
     levels = levels or [VDD / 2 + 0.01 * index for index in range(10)]
     updates_lead = updates_lead or [12.0] * 9
@@ -50,6 +54,9 @@ def record(code=665, start=600 * NS, done=830 * NS, levels=None, updates_lead=No
     data["done"] = np.maximum(pulse_train(time, [320 * NS], start - 320 * NS), pulse_train(time, [done], 500 * NS))
     data["xcore.clk"] = pulse_train(time, clocks, 5 * NS)
     data["valid"] = pulse_train(time, [edge + 2 * NS for edge in clocks], 4 * NS)
+    dec_bits = dec_bits or [code >> bit & 1 for bit in range(9, -1, -1)]
+    dec_leads = dec_leads or [0.5] * 10
+    data["dec"] = decision_record(time, clocks, dec_bits, dec_leads)
     falls = [edge + 5 * NS for edge in clocks[:-1]]
     request = np.zeros_like(time)
     for rise, fall in zip(clocks, falls + [clocks[-1] + 5 * NS]):
@@ -76,6 +83,20 @@ def record(code=665, start=600 * NS, done=830 * NS, levels=None, updates_lead=No
         value = VDD if code >> bit & 1 else 0.0
         data[f"dout{bit}"] = np.where(time > done, value, VDD - value)
     return data
+
+
+def decision_record(time, clocks, bits, leads):
+    """DEC with a 0.1 ns ramp centred lead ns before each VALID crossing,
+    which lies 2.05 ns after its clock."""
+    level = VDD * (1 - bits[0])
+    values = np.full_like(time, level)
+    for edge, bit, lead in zip(clocks, bits, leads):
+        target = VDD * bit
+        if target != level:
+            centre = edge + 2.05 * NS - lead * NS
+            values += (target - level) * np.clip((time - centre + 0.05 * NS) / (0.1 * NS), 0, 1)
+            level = target
+    return values
 
 
 def series_record(codes, starts, times, end=None, inputs=None):
@@ -184,6 +205,48 @@ class KnownAnswer(unittest.TestCase):
             figures = conversion.analyse(data, VDD)
         self.assertNotIn("code", figures)
         self.assertNotIn("t_conv_ns", figures)
+
+
+class DecisionLead(unittest.TestCase):
+
+    def test_least_lead_in_both_orders(self):
+        short_first = [0.35] + [0.8] * 9
+        short_last = [0.8] * 9 + [0.35]
+        for leads in (short_first, short_last):
+            figures = conversion.analyse(record(code=0b1010101010, dec_leads=leads), VDD)
+            self.assertAlmostEqual(figures["dec_lead_ns"], 0.35, delta=0.01)
+
+    def test_falling_edge_counts(self):
+        leads = [0.8] * 10
+        leads[3] = 0.4
+        figures = conversion.analyse(record(code=0b1110000000, dec_leads=leads), VDD)
+        self.assertAlmostEqual(figures["dec_lead_ns"], 0.4, delta=0.01)
+
+    def test_dec_after_valid_is_negative(self):
+        leads = [0.8] * 10
+        leads[5] = -0.2
+        figures = conversion.analyse(record(code=0b1010101010, dec_leads=leads), VDD)
+        self.assertAlmostEqual(figures["dec_lead_ns"], -0.2, delta=0.01)
+
+    def test_repeated_bit_gives_no_lead(self):
+        # Only the MSB moves DEC, so the leads given to held decisions are ignored.
+        leads = [0.9] + [0.1] * 9
+        figures = conversion.analyse(record(code=0b1111111111, dec_leads=leads), VDD)
+        self.assertAlmostEqual(figures["dec_lead_ns"], 0.9, delta=0.01)
+
+    def test_still_dec_gives_no_figure(self):
+        data = record(code=0, dec_bits=[0] * 10)
+        data["dec"] = np.zeros_like(data["time"])
+        with redirect_stderr(io.StringIO()) as err:
+            figures = conversion.analyse(data, VDD)
+        self.assertNotIn("dec_lead_ns", figures)
+        self.assertIn("DEC", err.getvalue())
+
+    def test_record_without_dec_fails(self):
+        data = record()
+        del data["dec"]
+        with self.assertRaises(conversion.MeasureError):
+            conversion.analyse(data, VDD)
 
 
 class Series(unittest.TestCase):
