@@ -110,7 +110,12 @@ CW6 clk VSS 10f ; estimated wiring
 * input lies above the present threshold.
 XCMP vdacm vdacp clk outp outn decision ready VDD VSS comparator
 XDB  decision VSS VSS VDD VDD dec sky130_fd_sc_hd__buf_1
-XVB  ready VSS VSS VDD VDD valid sky130_fd_sc_hd__buf_1
+
+* VALID passes one delay cell that DEC does not. The comparator alone let
+* DEC lead VALID by only 0.14 ns at ff_hot, too little for the logic's setup
+* under mismatch and routing skew.
+XVD  ready VSS VSS VDD VDD ready_late sky130_fd_sc_hd__clkdlybuf4s50_1
+XVB  ready_late VSS VSS VDD VDD valid sky130_fd_sc_hd__buf_1
 
 CW7 decision VSS 5f ; estimated wiring
 CW8 ready    VSS 5f ; estimated wiring

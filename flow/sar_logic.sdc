@@ -9,16 +9,17 @@ current_design sar_logic
 # ----------------------------------------------------------------------------
 
 # VALID has no fixed period. It gets the shortest decision cycle of the
-# whole-circuit conversions, and DEC leads it by the comparator's own lag
-# (logic flow notes, section 1). Both shrink at the fast corner, and the flow,
-# which holds both corners at once, takes the fast figures.
+# whole-circuit conversions, and DEC leads it by the comparator's lag plus the
+# delay cell on VALID in the analog core (logic flow notes, section 1). Both
+# shrink at the fast corner, and the flow, which holds both corners at once,
+# takes the fast figures.
 set ex_clk_period 500.0
 if {[info exists ::env(TIMING_CORNER)] && $::env(TIMING_CORNER) in {slow typical}} {
   set valid_period 19.0
-  set dec_lead     0.36
+  set dec_lead     1.03
 } else {
   set valid_period 8.0
-  set dec_lead     0.14
+  set dec_lead     0.42
 }
 
 create_clock -name EX_CLK -period $ex_clk_period [get_ports ex_clk]
@@ -85,8 +86,8 @@ set_output_delay 0 -clock EX_CLK [get_ports {dout[*] done tdec}]
 # ----------------------------------------------------------------------------
 
 # The VALID domain reads the start toggle at the first decision, which comes
-# after the sampling phases and the first comparator clock, 32.5 ns after the
-# sampling edge at ss_cold and 17.1 ns at ff_hot. One decision cycle is allowed.
+# after the sampling phases and the first comparator clock, 33.3 ns after the
+# sampling edge at ss_cold and 17.3 ns at ff_hot. One decision cycle is allowed.
 set_max_delay $valid_period -from [get_clocks EX_CLK] -to [get_clocks VALID]
 
 # The last VALID edge of a conversion comes at least 150 ns before the next

@@ -16,34 +16,31 @@ d_cosim bridges of the whole-circuit testbenches.
 The logic has two clocks. EX_CLK starts each conversion and has a period of
 500 ns at 2 MS/s. VALID captures each comparator decision and has no fixed
 period, so it is given the shortest decision cycle of the whole-circuit
-conversions at each corner. The table below gives the edges of the three
-conversions of ``signoff sim`` of ``convert`` at ss_cold and at ff_hot
-(vin_frac = 0, 0.5 and 1, extracted comparator), read at VDD/2 at the logic's
-pins. The logic's outputs carried the delays of the first flow run with the
-6 ns budget (1.736 ns to CLKC_REQ, 5.384 ns to the others).
+conversions at each corner. DEC must settle ahead of VALID at the logic's
+pins, and the analog core passes VALID through one delay cell that DEC does
+not pass (section 5).
+
+The table below gives the edges of the three conversions of ``signoff sim``
+of ``convert`` at ss_cold and at ff_hot (vin_frac = 0, 0.5 and 1, schematic
+with the extracted comparator), read at VDD/2 at the logic's pins. The
+logic's outputs carried the delays of the flow run before the one in
+section 4 (1.750 ns to CLKC_REQ, 5.612 ns to the others).
 
 =============================================== ========== ==========
 Interval                                        ss_cold    ff_hot
 =============================================== ========== ==========
-VALID to VALID, shortest of 27                  19.18 ns   10.73 ns
-EX_CLK rising to the first VALID, earliest      31.6 ns    17.2 ns
-DEC ahead of VALID, least of four changes       0.367 ns   0.145 ns
-DEC held after VALID, least                     18.7 ns    10.6 ns
+VALID to VALID, shortest of 27                  21.13 ns   10.93 ns
+EX_CLK rising to the first VALID, earliest      33.3 ns    17.3 ns
+DEC ahead of VALID, least of every decision     1.033 ns   0.427 ns
+DEC held after VALID, least                     19.97 ns   10.46 ns
 =============================================== ========== ==========
-
-These runs were made while the comparator clock's delay had fifteen plain
-stages. With its final tenth stage loaded by MIM and the delays of the last
-flow run (1.750 ns and 5.612 ns), the sign-off run gives a shortest cycle of
-19.95 ns at ss_cold and 10.38 ns at ff_hot, a first VALID 32.5 ns and
-17.1 ns after the sampling edge, and a DEC lead of 0.368 ns and 0.143 ns.
-The constraints below therefore stay on the safe side, the DEC lead at the
-fast corner only just.
 
 The ff_hot runs carry the slow corner's logic delays, so the real cycle at
 the fast corner is shorter by about twice the difference in the request
-delay (1.75 ns slow, 0.54 ns fast), near 8.3 ns. The constraints use
-19.0 ns and 0.36 ns at the slow corner and 8.0 ns and 0.14 ns at the fast
-corner. The flow holds both corners at once, and takes the fast figures.
+delay (1.69 ns slow, 0.53 ns fast), near 8.6 ns. The constraints use
+19.0 ns and a lead of 1.03 ns at the slow corner, and 8.0 ns and 0.42 ns at
+the fast corner. The flow holds both corners at once, and takes the fast
+figures.
 
 2 Constraints
 -------------
@@ -75,7 +72,7 @@ below lists the settings.
 =========================== =====================================================================
 Port                        Setting
 =========================== =====================================================================
-DEC, VALID                  driven by buf_1, DEC settles 0.36 ns (slow) or 0.14 ns (fast) before VALID, holds 7.2 ns
+DEC, VALID                  driven by buf_1, DEC settles 1.03 ns (slow) or 0.42 ns (fast) before VALID, holds 7.2 ns
 EX_CLK, RST_N, TM, TCODE    driven by buf_2, RST_N, TM and TCODE change 250 ns from a sampling edge
 SAMPLE                      buf_2 input and 5 fF of wiring
 CLKC_REQ                    and2_2 input and 5 fF
@@ -123,17 +120,17 @@ routed design with its extracted parasitics and one corner loaded at a time.
 =============================== ============ ===========================================
 Figure                          Value        Note
 =============================== ============ ===========================================
-Setup slack, slow               0.110 ns     DEC to the TDEC register
-Hold slack, slow                0.931 ns
-Setup slack, fast               0.105 ns     DEC to BITS[8]
-Hold slack, fast                0.299 ns
+Setup slack, slow               0.430 ns     SEEN_TOGGLE register to DN[0]
+Hold slack, slow                0.929 ns
+Setup slack, fast               0.358 ns     DEC to BITS[4]
+Hold slack, fast                0.295 ns
 Derate read back                5.00 %       worst setup and hold paths, with and without
 Route violations                0            detailed-route DRC 0, antenna nets 0
-Design area                     3482 um2
-Cells                           325          without fill and tap cells
-Logic power, tt                 79.2 uW      activity below
-Logic delay, slow               5.612 ns     slowest capacitor control
-Request delay, slow             1.750 ns     VALID pin to CLKC_REQ
+Design area                     3438 um2
+Cells                           324          without fill and tap cells
+Logic power, tt                 77.6 uW      activity below
+Logic delay, slow               5.570 ns     slowest capacitor control
+Request delay, slow             1.692 ns     VALID pin to CLKC_REQ
 =============================== ============ ===========================================
 
 The derate is read back by timing the worst setup and hold paths of each
@@ -142,20 +139,68 @@ power is OpenROAD's report_power at tt with the routed parasitics. It assumes
 EX_CLK at 2 MHz, VALID at a mean of 20 MHz (ten decisions in each 500 ns),
 DEC changing at half of the decisions and RST_N, TM and TCODE static.
 
-The flow used the wider budget, so the slowest control output grew from
-4.972 ns to 5.612 ns. Both delays are written to ``benches/logic_delay.spice``.
-Every whole-circuit testbench gives every logic output the request delay, and
+Both delays are written to ``benches/logic_delay.spice``. Every
+whole-circuit testbench gives every logic output the request delay, and
 every output but CLKC_REQ the rest of the slowest delay as well, at every
 corner. The capacitors therefore switch 3.9 ns after the request falls, as
-in the routed logic at the slow corner. The worst setup path at both corners
-is the DEC input, which the comparator gives the logic only a fraction of a
-nanosecond ahead of VALID.
+in the routed logic at the slow corner.
 
-The first run, against the 3 ns budget and a 17.0 ns VALID period, gave
+The worst setup path at the fast corner is still the DEC input. With the
+comparator's own lead of 0.14 ns in the constraints, the run before this one
+gave 0.110 ns of setup slack at the slow corner (DEC to the TDEC register),
+0.105 ns at the fast corner (DEC to BITS[8]), 0.931 ns and 0.299 ns of hold
+slack, 3482 um2, 325 cells, 79.2 uW, 5.612 ns and 1.750 ns.
+
+The first flow run, against the 3 ns budget and a 17.0 ns VALID period, gave
 -1.972 ns of setup slack at the slow corner (VALID to DN[2], through 1.57 ns
 of pin drive and clock tree, the end toggle and the busy decode), 0.987 ns of
 hold slack there, 0.292 ns and 0.311 ns at the fast corner, no route
 violation, 3955 um2, 372 cells and 79.4 uW.
 
-One run of ``make flow`` with these constraints took 141.7 s of CPU time,
-user plus system, on two threads (``/usr/bin/time -v make flow``).
+One run of ``make flow`` with these constraints took 159.8 s of CPU time,
+user plus system, and 2 min 9 s of wall time on two threads
+(``/usr/bin/time -v make flow``).
+
+5 DEC lead over VALID
+---------------------
+
+The comparator sets DEC through its output inverters and its NOR latch, and
+VALID through its NAND and three inverters, and adc_core carries each to the
+logic through a ``buf_1``. That lag alone let DEC lead VALID by 0.143 ns at
+ff_hot, and the fast-corner setup slack of 0.105 ns rested on it. Comparator
+mismatch, a drawn output stage or routing skew could take that away, and a
+DEC that arrives after VALID flips a bit.
+
+VALID now passes a ``clkdlybuf4s50_1`` in adc_core ahead of its ``buf_1``,
+and DEC does not. The project's own row ``dec_lead`` holds the least lead of
+every decision in a conversion (``dec_lead_ns`` of ``convert``, measured at
+VDD/2 at the core's outputs) to at least 0.3 ns at every corner, at
+vin_frac = 0, 0.5 and 1. A decision that repeats the previous bit leaves DEC
+still and is not counted.
+
+The table below gives the least lead and the longest conversion of the three
+inputs at each corner, before and after the change (``signoff sim
+signoff/annex_dial.toml convert --corner CORNER``, schematic with the
+extracted comparator, logic delays of 1.750 ns and 5.612 ns in both).
+
+======== ============ ============ =============== ===============
+Corner   Lead before  Lead after   Time before     Time after
+======== ============ ============ =============== ===============
+tt       0.204 ns     0.598 ns     146.4 ns        153.4 ns
+ss_cold  0.368 ns     1.033 ns     228.9 ns        240.5 ns
+ff_hot   0.143 ns     0.427 ns     120.0 ns        125.3 ns
+======== ============ ============ =============== ===============
+
+VALID passes the cell on both edges, and the handshake waits for each, so
+every decision grows by about twice the cell's delay. With the delays of the
+flow run in section 4 (1.692 ns and 5.570 ns), the conversion_time row at
+ss_cold and VIN = VDD reads 239.4 ns against the specification's 350 ns, and
+the lead there is 1.081 ns (``signoff sim signoff/annex_dial.toml convert
+--corner ss_cold --at vin_frac=1.0``).
+
+Two mismatch samples at ff_hot and VIN = VDD, with the same flow delays,
+gave leads of 0.422 ns and 0.439 ns against 0.433 ns without mismatch
+(``signoff sim signoff/annex_dial.toml convert --corner ff_hot --at
+vin_frac=1.0 --samples 2``). Two samples show the size of the spread, not
+its tail, so the 0.12 ns of margin at ff_hot is judged against a spread of
+about 0.01 ns and was not measured further.
