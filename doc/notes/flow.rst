@@ -204,3 +204,12 @@ gave leads of 0.422 ns and 0.439 ns against 0.433 ns without mismatch
 vin_frac=1.0 --samples 2``). Two samples show the size of the spread, not
 its tail, so the 0.12 ns of margin at ff_hot is judged against a spread of
 about 0.01 ns and was not measured further.
+
+The model reads its decision time at the comparator's own VALID, and takes
+the lag from DEC to VALID at the core's outputs from ``fit_timing``, which
+now holds the cell. The fits gave a lag of 1.263 ns at ss_cold and 0.505 ns
+at ff_hot, below the large-input decision times of 2.523 ns and 1.223 ns, as
+the model requires (``signoff sim signoff/annex_dial.toml model_fit --corner
+CORNER``). The model leaves out the cell's delay on the rising edge of VALID,
+so its conversion is shorter than the transistors' by about 0.8 ns a
+decision at ss_cold. Its codes do not depend on it.
