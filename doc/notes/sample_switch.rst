@@ -367,7 +367,7 @@ capacitors at the top of the supply range, so every corner runs at 1.98 V. The
 testbench integrates with gear, because the trapezoidal rule rang on the small
 nodes of the drivers and read 2.20 V where gear reads 2.09 V (tt, 1.98 V).
 
-The row is not met after three attempts, and it is listed as open with its
+The row is not met after four attempts, and it is listed as open with its
 best figure. The table below gives the largest voltage of each group of
 devices before the second and third attempts (``signoff sim ...
 device_voltage`` at each corner, 1.98 V, schematic with the extracted
@@ -386,7 +386,7 @@ VCM buffer              1.354     1.303     1.392
 ======================= ========= ========= ========= ==================================
 
 Every value above 1.98 V is an edge overshoot of at most 0.15 V past a rail,
-lasting about a nanosecond, on a device that holds the full supply. The three
+lasting about a nanosecond, on a device that holds the full supply. The four
 attempts to bring the row within its limit are listed below, each with the
 worst device that remained.
 
@@ -408,8 +408,14 @@ worst device that remained.
    V past a rail. Worst 2.090 V at tt (C7A pass NMOS, gate-drain at the MSB
    step), 2.091 V at ss_cold (lower device of the M-side C1A inverter as
    tracking starts) and 2.089 V at ff_hot (C1A pass NMOS as tracking starts).
+4. The driver sizes of CBOOST and C8 went from 6 and 3 to 3 and 1.5, so
+   that the MSB step moves the top plate half as fast. Worst 2.092 V at tt
+   (CBOOST A pull-up at the MSB step), 2.097 V at ss_cold (lower device of
+   the M-side C2A inverter as tracking starts) and 2.094 V at ff_hot (CBOOST
+   A pass NMOS at the MSB step). The change was rejected and the sizes stay
+   at 6 and 3.
 
-The figures of attempts 2 and 3 come from ``signoff sim signoff/annex_dial.toml
+The figures of attempts 2 to 4 come from ``signoff sim signoff/annex_dial.toml
 device_voltage`` at each corner on a copy of the project with the change
 (schematic with the extracted comparator). After attempt 3 the same copy
 gave the same ramp codes as before, exact at ss_cold and one code high at 700,
@@ -417,20 +423,45 @@ gave the same ramp codes as before, exact at ss_cold and one code high at 700,
 ``convert`` at ss_cold (191.7 ns, 0.1262 of VDD) and kept the on-resistance
 after a 1 ms pause at 130.0 Ohm at ss_cold. Both changes are kept.
 
-The overshoot that remains is the MSB step. The plates of C7 down to C1 are
-held at a rail by their drivers while CBOOST B and both C8 halves move the top
-plate, and the held plates follow the top plate by the ratio of the driver
-time constants. The constants are equal by design, so that every step
-settles alike in the 13 ns window. Making the held drivers stronger, or the
-C8 and CBOOST drivers slower, trades that settling margin for about 0.1 V of
-overshoot, which was not tried. These cases are stated as exceptions:
+The overshoot that remains at tt and ff_hot is the MSB step. The plates of
+C7 down to C1 are held at a rail by their drivers while CBOOST B and both C8
+halves move the top plate, and the held plates follow the top plate by the
+ratio of the driver time constants. Attempt 4 traded that ratio through the
+CBOOST and C8 sizes, which set the held half of each capacitor as well as the
+moving one. The table below gives the largest voltage at each corner for the
+sizes kept and the three settings tried (``signoff sim
+signoff/annex_dial.toml device_voltage --corner CORNER``, 1.98 V, schematic
+with the extracted comparator and VALID's delay cell, each setting tried on
+its own copy).
+
+=============== ========= ========= ========= ====================================
+CBOOST, C8      tt 1.98 V ss 1.98 V ff 1.98 V Worst device at tt and ff_hot
+=============== ========= ========= ========= ====================================
+6, 3 (kept)     2.090     2.097     2.089     C7A pass NMOS at the MSB step
+3, 1.5          2.092     2.097     2.094     CBOOST A pull-up and pass NMOS
+4.5, 2.25       2.091     2.097     2.091     CBOOST A pass NMOS
+9, 4.5          2.116     2.113     2.113     C7A pass NMOS
+=============== ========= ========= ========= ====================================
+
+Slower drivers relieved C7A but left the held CBOOST A and C8A halves on
+weaker drivers, and those were pushed further past VREFT. Stronger drivers
+did the reverse. The ss_cold figure comes as tracking starts, on the lower
+devices of the M-side C1A to C6A inverters, and no setting lowers it. With
+the CBOOST A pull-up alone kept at 6 um and the rest at 3 and 1.5, on a copy
+whose generated netlist was edited by hand, tt fell to 2.087 V and ff_hot to
+2.089 V, then limited by the C8A pass NMOS. The generator gives both halves
+one size, so that setting was not carried further. With sizes 3 and 1.5 the
+``convert`` rows at ss_cold were still met (239.4 ns at VIN = VDD, 0.1263 of
+VDD, 12.95 ns of settling before each clock, codes 0, 512 and 1023 exact).
+
+These cases are stated as exceptions:
 
 - Bottom plates held at a rail are pushed up to 0.11 V beyond it when the MSB
   step moves the top plate, until their drivers pull them back. Their off
   pass NMOS and off driver device then see up to 2.09 V gate to drain.
 - As tracking starts, the drivers let go and the switches close, and the
   edges of the kit cells in front of them push the pass devices and the M-side
-  inverters of the one-unit plates up to 0.11 V past a rail.
+  inverters of the smaller plates up to 0.12 V past a rail.
 - The extracted comparator's latch nodes overshoot VDD by up to 0.05 V as it
   resolves.
 
