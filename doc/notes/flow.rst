@@ -201,9 +201,9 @@ the lead there is 1.081 ns (``signoff sim signoff/annex_dial.toml convert
 Two mismatch samples at ff_hot and VIN = VDD, with the same flow delays,
 gave leads of 0.422 ns and 0.439 ns against 0.433 ns without mismatch
 (``signoff sim signoff/annex_dial.toml convert --corner ff_hot --at
-vin_frac=1.0 --samples 2``). Two samples show the size of the spread, not
-its tail, so the 0.12 ns of margin at ff_hot is judged against a spread of
-about 0.01 ns and was not measured further.
+vin_frac=1.0 --samples 2``). Two samples show a spread of about 0.01 ns
+against 0.12 ns of margin at ff_hot, but not its tail, which was not
+measured.
 
 The model reads its decision time at the comparator's own VALID, and takes
 the lag from DEC to VALID at the core's outputs from ``fit_timing``, which
@@ -211,5 +211,9 @@ now holds the cell. The fits gave a lag of 1.263 ns at ss_cold and 0.505 ns
 at ff_hot, below the large-input decision times of 2.523 ns and 1.223 ns, as
 the model requires (``signoff sim signoff/annex_dial.toml model_fit --corner
 CORNER``). The model leaves out the cell's delay on the rising edge of VALID,
-so its conversion is shorter than the transistors' by about 0.8 ns a
-decision at ss_cold. Its codes do not depend on it.
+so its conversion is shorter than the transistors'. At tt it takes 146.8 ns
+to 147.3 ns against 151.9 ns to 153.1 ns on the transistors, and the eight
+ramp codes are as before the change: exact on the model, and one code high
+at 700, 870 and 1020 on the transistors, so function_typical and
+model_agreement are met at 1 LSB (``signoff sim signoff/annex_dial.toml ramp
+--corner tt``). The ramp was not run at the other corners.
