@@ -216,4 +216,7 @@ to 147.3 ns against 151.9 ns to 153.1 ns on the transistors, and the eight
 ramp codes are as before the change: exact on the model, and one code high
 at 700, 870 and 1020 on the transistors, so function_typical and
 model_agreement are met at 1 LSB (``signoff sim signoff/annex_dial.toml ramp
---corner tt``). The ramp was not run at the other corners.
+--corner tt``). At ff_hot the codes are also as before (513, 701, 871 and
+1021 on the transistors at the four inputs above mid-scale, exact on the
+model), and the model takes 114.0 ns to 114.4 ns against 123.8 ns to
+124.2 ns. The ramp was not run at ss_cold.
