@@ -219,4 +219,9 @@ model_agreement are met at 1 LSB (``signoff sim signoff/annex_dial.toml ramp
 --corner tt``). At ff_hot the codes are also as before (513, 701, 871 and
 1021 on the transistors at the four inputs above mid-scale, exact on the
 model), and the model takes 114.0 ns to 114.4 ns against 123.8 ns to
-124.2 ns. The ramp was not run at ss_cold.
+124.2 ns. At ss_cold every code is exact on both, and the model takes
+230.3 ns to 231.2 ns against 235.3 ns to 240.5 ns.
+
+The testmode row at tt reads 0.438 LSB at worst of its two samples, against
+0.41 LSB in the sign-off run before the change (``signoff sim
+signoff/annex_dial.toml testmode --corner tt``).
