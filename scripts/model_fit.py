@@ -62,6 +62,35 @@ def compose(deck, header, netlist, local=(), overrides=None):
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, *extra, ".end"]) + "\n"
 
 
+def instances(path):
+    """Top-level subcircuit instances of a deck in the order in which they
+    expand, includes written out."""
+    names, depth = [], 0
+    for line in inline(path, ()):
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            depth += 1
+        elif first == ".ends":
+            depth -= 1
+        elif depth == 0 and first.startswith("x"):
+            names.append(first)
+    return names
+
+
+def check_expansion(deck, benches):
+    """deck must expand the instances of every bench, in their order, or a
+    seed gives it another mismatch instance."""
+    own = instances(deck)
+    for bench in benches:
+        theirs = instances(bench)
+        if own != theirs:
+            raise FitError(f"{Path(deck).name} expands {' '.join(own) or 'nothing'} where {Path(bench).name} "
+                           f"expands {' '.join(theirs) or 'nothing'}, so one seed gives them different instances")
+
+
 def read_figures(text):
     """'name = number' lines and 'capacitor NAME fF' lines of an ngspice log."""
     figures, capacitors = {}, {}
@@ -196,19 +225,25 @@ def unit_counts():
     return counts
 
 
-def capacitor_parameters(capacitors, figures, vdd):
-    """Capacitors from the netlist's run and the parasitic of each top plate
-    from its step under CBOOST B."""
+def check_counts(capacitors, bench):
     names = [f"{side}{name}" for side in "pm" for name in CAPACITORS] + ["xp", "xm"]
     missing = [name for name in names if name not in capacitors]
     if missing:
-        raise FitError("fit_cdac printed no capacitor " + ", ".join(missing))
+        raise FitError(f"{bench} printed no capacitor " + ", ".join(missing))
     units = unit_counts()
     per_unit = {name: capacitors[name] / units[name] for name in names}
     middle = sorted(per_unit.values())[len(names) // 2]
     strays = [name for name in names if not 0.9 * middle < per_unit[name] < 1.1 * middle]
     if middle <= 0 or strays:
-        raise FitError("fit_cdac printed capacitors that do not follow their unit counts: " + ", ".join(strays))
+        raise FitError(f"{bench} printed capacitors that do not follow their unit counts: " + ", ".join(strays))
+
+
+def capacitor_parameters(capacitors, nominal, figures, vdd):
+    """Capacitors of the run's instance, and the parasitic of each top plate
+    from the step under CBOOST B of the nominal array, which fit_cdac prints
+    with mismatch switched off."""
+    check_counts(capacitors, "fit_core")
+    check_counts(nominal, "fit_cdac")
     step_p, step_m = need(figures, ["step_p_boost_v", "step_m_boost_v"], "fit_cdac")
     parameters = {}
     for side in "pm":
@@ -221,10 +256,11 @@ def capacitor_parameters(capacitors, figures, vdd):
     for side, step in (("p", step_p), ("m", step_m)):
         if step <= 0:
             raise FitError(f"fit_cdac gave a {side.upper()} top-plate step of the wrong sign")
-        total = vdd * capacitors[side + "boostb"] / step
+        nominal_drawn = sum(nominal[side + name] for name in CAPACITORS) + nominal["x" + side]
+        parasitic = vdd * nominal[side + "boostb"] / step - nominal_drawn
         drawn = sum(capacitors[side + name] for name in CAPACITORS) + capacitors["x" + side]
-        parameters[f"cap_{side}_parasitic_ff"] = total - drawn
-        totals[side] = total
+        parameters[f"cap_{side}_parasitic_ff"] = parasitic
+        totals[side] = drawn + parasitic
     return parameters, totals
 
 
@@ -242,17 +278,19 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
             parameters[name] = value
             sources[name] = bench
 
-    # Comparator offset on the run's mismatch sample. Half an LSB lies inside
-    # the offset spread of a sample, so the decision times and the .noise
-    # estimate are taken with mismatch switched off.
-    # Nine bisection steps resolve 47 uV, far below a sample's offset, in
-    # three quarters of the row's own run.
-    figures, _, cpu["comparator_offset"] = run_deck(
-        "comparator_offset", compose(ROOT / "benches/comparator_offset.sp", header, netlist,
-                                     overrides={"steps": 9}), work)
-    mid, high = need(figures, ["offset_mv", "offset_high_mv"], "comparator_offset")
-    take({"offset_mid_mv": mid, "offset_high_mv": high}, "comparator_offset")
+    # Offsets and capacitors of the run's mismatch sample. fit_core expands
+    # the analog core as the whole-circuit testbenches do, because ngspice
+    # draws mismatch in netlist order and any other deck holds another
+    # instance of the same seed. The other decks run with mismatch switched
+    # off (model notes, section 4).
+    check_expansion(ROOT / "benches/fit_core.sp", [ROOT / "benches/ramp.sp", ROOT / "benches/testmode.sp"])
+    figures, capacitors, cpu["fit_core"] = run_deck(
+        "fit_core", compose(ROOT / "benches/fit_core.sp", header, netlist), work)
+    mid, high = need(figures, ["offset_mv", "offset_high_mv"], "fit_core")
+    take({"offset_mid_mv": mid, "offset_high_mv": high}, "fit_core")
 
+    # Decision times and noise. Half an LSB lies inside the offset spread of
+    # a sample, so both are taken on a comparator without mismatch.
     figures, _, cpu["fit_comparator"] = run_deck(
         "fit_comparator", compose(ROOT / "benches/fit_comparator.sp", header, netlist, overrides=NO_MISMATCH), work)
     half, large, integration_mid, integration_high = need(
@@ -268,11 +306,12 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
     take({"noise_estimate_mid_lsb": mid, "noise_estimate_high_lsb": high}, "fit_noise (.noise estimate)")
 
     # CDAC
-    figures, capacitors, cpu["fit_cdac"] = run_deck(
+    figures, nominal, cpu["fit_cdac"] = run_deck(
         "fit_cdac", compose(ROOT / "benches/fit_cdac.sp", header, netlist,
-                            overrides={"max_step": "0.1n"} if kickback else None), work)
-    capacitor_values, totals = capacitor_parameters(capacitors, figures, vdd)
-    take(capacitor_values, "fit_cdac")
+                            overrides=NO_MISMATCH | ({"max_step": "0.1n"} if kickback else {})), work)
+    capacitor_values, totals = capacitor_parameters(capacitors, nominal, figures, vdd)
+    take({name: value for name, value in capacitor_values.items() if "parasitic" not in name}, "fit_core")
+    take({name: value for name, value in capacitor_values.items() if "parasitic" in name}, "fit_cdac")
     taus = need(figures, [f"track_tau_ns_{point}" for point in ("05", "25", "50", "75", "95")], "fit_cdac")
     if min(taus) <= 0:
         raise FitError("fit_cdac gave a tracking time constant that is not positive")
@@ -289,14 +328,16 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
         take({f"top_noise_{side}_uv": 1e6 * math.sqrt(BOLTZMANN * (temp + 273.15) / (total * 1e-15))}, "fit_cdac (kT/C)")
 
     # VCMT
-    figures, _, cpu["fit_vcmt"] = run_deck("fit_vcmt", compose(ROOT / "benches/fit_vcmt.sp", header, netlist), work)
+    figures, _, cpu["fit_vcmt"] = run_deck(
+        "fit_vcmt", compose(ROOT / "benches/fit_vcmt.sp", header, netlist, overrides=NO_MISMATCH), work)
     up, down = need(figures, ["vcmt_kick_up_mv", "vcmt_kick_down_mv"], "fit_vcmt")
     take({"vcmt_kick_up_mv": up, "vcmt_kick_down_mv": down}, "fit_vcmt")
 
     # Timing
     (work / "adc_timing.spice").write_text(adc_timing_netlist((ROOT / "circuits/adc_core.spice").read_text()))
     figures, _, cpu["fit_timing"] = run_deck(
-        "fit_timing", compose(ROOT / "benches/fit_timing.sp", header, netlist, local=("adc_timing.spice",)), work)
+        "fit_timing", compose(ROOT / "benches/fit_timing.sp", header, netlist, local=("adc_timing.spice",),
+                              overrides=NO_MISMATCH), work)
     names = ["drive_wake_ns", "clock_delay_ns", "reset_ns", "valid_lag_ns"]
     values = need(figures, names + ["first_clock_ns"], "fit_timing")
     if min(values) <= 0:

@@ -178,27 +178,77 @@ class FitTest(unittest.TestCase):
         total_p, total_m = drawn + 100.0, drawn + 80.0
         figures = {"step_p_boost_v": vdd * values["pboostb"] / total_p,
                    "step_m_boost_v": vdd * values["mboostb"] / total_m}
-        parameters, totals = model_fit.capacitor_parameters(values, figures, vdd)
+        parameters, totals = model_fit.capacitor_parameters(values, values, figures, vdd)
         self.assertAlmostEqual(parameters["cap_p_parasitic_ff"], 100.0, places=6)
         self.assertAlmostEqual(parameters["cap_m_parasitic_ff"], 80.0, places=6)
         self.assertAlmostEqual(parameters["cap_p_x_ff"], 3045.0)
         self.assertAlmostEqual(totals["m"], total_m, places=6)
 
+    def test_instance_capacitors_with_nominal_parasitic(self):
+        nominal = capacitors()
+        instance = capacitors(unit=3.0, scale={"pc8a": 1.02, "mboostb": 0.97, "xm": 1.01})
+        vdd = 1.8
+        drawn = 3.0 * (1024 + 1015)
+        figures = {"step_p_boost_v": vdd * nominal["pboostb"] / (drawn + 90.0),
+                   "step_m_boost_v": vdd * nominal["mboostb"] / (drawn + 70.0)}
+        parameters, totals = model_fit.capacitor_parameters(instance, nominal, figures, vdd)
+        self.assertAlmostEqual(parameters["cap_p_c8a_ff"], 3.0 * 128 * 1.02)
+        self.assertAlmostEqual(parameters["cap_m_boostb_ff"], 3.0 * 256 * 0.97)
+        self.assertAlmostEqual(parameters["cap_p_parasitic_ff"], 90.0, places=6)
+        self.assertAlmostEqual(parameters["cap_m_parasitic_ff"], 70.0, places=6)
+        self.assertAlmostEqual(totals["p"], drawn + 3.0 * 128 * 0.02 + 90.0, places=6)
+        self.assertAlmostEqual(totals["m"], drawn - 3.0 * 256 * 0.03 + 3.0 * 1015 * 0.01 + 70.0, places=6)
+
+        # the instance and the nominal array swapped give other figures
+        swapped, _ = model_fit.capacitor_parameters(nominal, instance, figures, vdd)
+        self.assertNotAlmostEqual(swapped["cap_m_parasitic_ff"], 70.0, places=1)
+        self.assertAlmostEqual(swapped["cap_p_c8a_ff"], 3.0 * 128)
+
     def test_step_of_wrong_sign(self):
         figures = {"step_p_boost_v": 0.2, "step_m_boost_v": -0.2}
         with self.assertRaises(model_fit.FitError):
-            model_fit.capacitor_parameters(capacitors(), figures, 1.62)
+            model_fit.capacitor_parameters(capacitors(), capacitors(), figures, 1.62)
 
     def test_capacitor_off_its_count(self):
         figures = {"step_p_boost_v": 0.2, "step_m_boost_v": 0.2}
-        with self.assertRaises(model_fit.FitError):
-            model_fit.capacitor_parameters(capacitors(scale={"xp": 1 / 1015}), figures, 1.62)
+        for instance, nominal in ((capacitors(scale={"xp": 1 / 1015}), capacitors()),
+                                  (capacitors(), capacitors(scale={"xp": 1 / 1015}))):
+            with self.assertRaises(model_fit.FitError):
+                model_fit.capacitor_parameters(instance, nominal, figures, 1.62)
         values = capacitors()
         del values["mc0b"]
         with self.assertRaises(model_fit.FitError):
-            model_fit.capacitor_parameters(values, figures, 1.62)
+            model_fit.capacitor_parameters(values, capacitors(), figures, 1.62)
         with self.assertRaises(model_fit.FitError):
-            model_fit.capacitor_parameters(capacitors(), {"step_p_boost_v": 0.2}, 1.62)
+            model_fit.capacitor_parameters(capacitors(), values, figures, 1.62)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.capacitor_parameters(capacitors(), capacitors(), {"step_p_boost_v": 0.2}, 1.62)
+
+    def test_fit_core_expands_as_the_whole_circuit(self):
+        names = model_fit.instances(model_fit.ROOT / "benches/fit_core.sp")
+        self.assertEqual(names, ["xcb", "xrb", "xcore"])
+        model_fit.check_expansion(model_fit.ROOT / "benches/fit_core.sp",
+                                  [model_fit.ROOT / "benches/ramp.sp", model_fit.ROOT / "benches/testmode.sp"])
+
+    def test_expansion_order_is_checked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            core = Path(folder) / "core.spice"
+            core.write_text(".subckt core a b\nX1 a b cell\n.ends core\nXA n1 n2 core\nXB n2 n3 core\n")
+            same = Path(folder) / "same.sp"
+            same.write_text("same\n.include core.spice\nV1 n1 0 1\n.end\n")
+            extra = Path(folder) / "extra.sp"
+            extra.write_text("extra\nXP n1 n4 core\n.include core.spice\n.end\n")
+            swapped = Path(folder) / "swapped.sp"
+            swapped.write_text("swapped\nXB n2 n3 core\nXA n1 n2 core\n.subckt core a b\nX1 a b cell\n.ends\n.end\n")
+            self.assertEqual(model_fit.instances(same), ["xa", "xb"])
+            model_fit.check_expansion(same, [same])
+            for other in (extra, swapped):
+                with self.assertRaises(model_fit.FitError):
+                    model_fit.check_expansion(same, [other])
+                with self.assertRaises(model_fit.FitError):
+                    model_fit.check_expansion(other, [same])
+            with self.assertRaises(FileNotFoundError):
+                model_fit.instances(Path(folder) / "missing.sp")
 
     def test_adc_timing_drops_dac_and_buffer(self):
         core = "\n".join([".subckt adc_core a b", "+ c", "XVCM ibias vcmt VDD VSS vcm_buffer",
