@@ -41,11 +41,14 @@ RDM drive_m xcore.vdacm 100
 .save v(valid) v(dec)
 
 * Seven decisions bisect 12 mV at VDD/2 (94 uV), then three bisect 1.5 mV
-* around that trip at 0.625 VDD (188 uV). The decisions near a trip must come
-* late in the conversion. A search at 0.625 VDD whose last decisions fell
-* early in a conversion read 0.1 mV off at tt, most likely because the large
-* bottom plates that had just switched were still settling and drove a
-* current through the 100 Ohm.
+* around that trip at 0.625 VDD (188 uV). The second search is shifted by
+* half its resolution, so that one of its bins is centred on the first trip
+* and an offset that does not change with the common mode reads as none.
+*
+* The decisions near a trip must come late in the conversion. A search at
+* 0.625 VDD whose last decisions fell early in a conversion read 0.1 mV off at
+* tt, most likely because the large bottom plates that had just switched were
+* still settling and drove a current through the 100 Ohm.
 *
 * The run stops at every edge of VALID through a single stop, set anew before
 * each resume. The level for the next decision is set at the rising edge,
@@ -81,8 +84,9 @@ while index lt decisions
     let index = index + 1
     if index eq steps_mid
       let trip_mid = (low + high) / 2
-      let low = trip_mid - span_high / 2
-      let high = trip_mid + span_high / 2
+      let centre = trip_mid + span_high / 2 ^ (decisions - steps_mid + 1)
+      let low = centre - span_high / 2
+      let high = centre + span_high / 2
       let common = cmhigh
     end
     if index lt decisions
@@ -109,7 +113,7 @@ end
 if index eq decisions
   let trip_high = (low + high) / 2
   let edge_mid = abs(trip_mid) gt span_mid / 2 - span_mid / 2 ^ steps_mid
-  let edge_high = abs(trip_high - trip_mid) gt span_high / 2 - span_high / 2 ^ (decisions - steps_mid)
+  let edge_high = abs(trip_high - centre) gt span_high / 2 - span_high / 2 ^ (decisions - steps_mid)
   if edge_mid or edge_high
     echo "fit_core: a search reached the end of its span"
   else

@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # model_fit.py    fits the model's parameters from the block benches
 # ----------------------------------------------------------------------------
-"""Runs the block benches that the model takes its parameters from, at the
-corner and mismatch sample of the signoff run that calls it, and writes the
-parameter file of the model.
+"""Runs the benches that the model takes its parameters from, at the corner
+and mismatch sample of the signoff run that calls it, and writes the
+parameter file of the model. The offsets and capacitors come from the whole
+circuit's own instance, and the block benches run without mismatch.
 
     model_fit.py --params FILE [--work DIR]
 
@@ -361,7 +362,7 @@ def params_text(parameters, sources, derived, corner):
     if missing:
         raise FitError("the fit gave no " + ", ".join(missing))
     lines = ["# " + "-" * 76,
-             "# model parameters fitted from the block benches",
+             "# model parameters fitted from the testbenches",
              "# " + "-" * 76,
              f"# Written by scripts/model_fit.py at {corner}. The comparator noise is a .noise",
              "# estimate. Each line names the bench that gave it.",

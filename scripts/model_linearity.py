@@ -24,7 +24,12 @@ import model_run
 
 ROOT = model_fit.ROOT
 HITS_PER_CODE = 18
-OVERRANGE_LSB = 2
+
+# The ramp must reach both end codes on every sample. The core's own
+# comparator offset moves them by 3.4 LSB on sample 9 at tt, so the ramp
+# runs 8 LSB past each end.
+OVERRANGE_LSB = 8
+
 SINE_CYCLES = 1987
 SINE_POINTS = 4096
 SINE_DBFS = -0.5

@@ -316,7 +316,7 @@ class FitTest(unittest.TestCase):
 
     def test_linearity_ramp_is_slow_enough(self):
         # 18 conversions per LSB over 1028 LSB, end points included
-        self.assertEqual(model_linearity.ramp_points(), 18505)
+        self.assertEqual(model_linearity.ramp_points(), 18721)
         self.assertGreaterEqual((model_linearity.ramp_points() - 1) / (1024 + 2 * model_linearity.OVERRANGE_LSB), 16)
 
 
