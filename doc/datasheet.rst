@@ -146,6 +146,24 @@ logic runs in d_cosim and draws nothing. The logic figure is OpenROAD's
 estimate on the routed logic at tt, with EX_CLK at 2 MHz, VALID at a mean of
 20 MHz and DEC changing at half of the decisions.
 
+DNL, INL and ENOB are read on the real-number model, fitted at the row's
+corner on each fixed-seed mismatch sample. The fit reads the comparator
+offsets and the capacitors of the array from a testbench that expands the
+analog core exactly as the whole-circuit testbenches do, so sample k of
+these rows is the instance that the transistor testbenches simulate with
+the same seed. The other fitted figures are taken without mismatch. On
+mismatch samples 1 and 2 at tt the fitted offset lay within 0.06 mV of the
+direct offset read by the testmode testbench, and the model converted the
+centres of codes 200, 511, 512 and 800 within 1 LSB of the transistors
+(the project's own row model_agreement_mismatch, from ``signoff sim``
+outside the sign-off run, model against schematic). The DNL, INL and ENOB
+values in the table come from the sign-off run before this fit, whose
+offsets and capacitors were drawn on the block testbenches' own instances
+of the same seeds. Fitted on the circuit's own instances, the ten samples
+at tt gave at worst 0.445 LSB of DNL, 0.420 LSB of INL and 9.690 bit of
+ENOB at 1.62 V (``signoff sim ... linearity --corner tt --samples 10``,
+model), and the other corners were not rerun.
+
 The plots below come from the same sign-off run. The first shows one
 conversion of VIN = VDD/2 at ss_cold on the transistors. The other two show
 the model on the mismatch sample with the largest DNL at ss_cold.
@@ -297,7 +315,9 @@ Other limits of this release are the following.
 - The model leaves out the comparator's kickback on the floating top plates,
   so it converts exactly where the transistors read codes 700, 870 and 1020
   one code high at tt (and 512 at ff_hot), and model_agreement is met with no
-  margin.
+  margin. On mismatch sample 2 at tt it converts every input of
+  model_agreement_mismatch one code below the transistors, which meets that
+  row with no margin as well.
 - The comparator noise is an estimate from .noise, because ngspice has no
   periodic noise analysis.
 - The logic's delays are taken from its slow corner at every corner of the

@@ -112,18 +112,20 @@ reset after CLKC_REQ falls. No figure is trimmed.
 
 Every parameter of the model and the testbench that gives it are listed
 below. ``scripts/model_fit.py`` writes them, with the bench of each, in the
-order of this table.
+order of this table. The capacitors and both offsets carry the run's
+mismatch sample and come from ``fit_core``. The other benches run without
+mismatch (section 4).
 
 =============================  =====  ============================================  ==================
 Parameter                      Unit   Meaning                                       Bench
 =============================  =====  ============================================  ==================
-cap_{p,m}_{name}_ff            fF     each half of CBOOST and C8..C1, C0A, C0B      fit_cdac
-cap_{p,m}_x_ff                 fF     Cx of each side                               fit_cdac
+cap_{p,m}_{name}_ff            fF     each half of CBOOST and C8..C1, C0A, C0B      fit_core
+cap_{p,m}_x_ff                 fF     Cx of each side                               fit_core
 cap_{p,m}_parasitic_ff         fF     top-plate parasitic of each side              fit_cdac
 track_tau_ns_{05,25,50,75,95}  ns     tracking time constant at that VIN/VDD        fit_cdac
 top_noise_{p,m}_uv             uV     sqrt(kT/C_tot) of each top plate              fit_cdac (kT/C)
-offset_mid_mv                  mV     offset at VDD/2                               comparator_offset
-offset_high_mv                 mV     offset at 0.625 VDD                           comparator_offset
+offset_mid_mv                  mV     offset at VDD/2                               fit_core
+offset_high_mv                 mV     offset at 0.625 VDD                           fit_core
 noise_estimate_mid_lsb         LSB    .noise estimate at VDD/2, LSB of VDD/2048     fit_noise
 noise_estimate_high_lsb        LSB    .noise estimate at 0.625 VDD                  fit_noise
 decision_half_lsb_ns           ns     decision at half an LSB, worse CM             fit_comparator
@@ -146,9 +148,14 @@ deck is written from the corner's header and cells that signoff gives the
 command, runs in ngspice with the run's own ``.spiceinit``, and must print
 every figure that the fit takes. The decks are the following.
 
-- ``benches/comparator_offset.sp``, with nine bisection steps instead of
-  twelve (47 uV): the trip point at both common modes, on the run's mismatch
-  sample.
+- ``benches/fit_core.sp``: the whole circuit of the ramp and testmode
+  testbenches (``benches/adc_bench.spice``) in one conversion of mid-scale,
+  with both top plates driven through 100 Ohm as in the direct search of the
+  testmode testbench. The drive overrides the array, so each decision sees
+  the level that the search set at the VALID edge before it. Seven decisions
+  bisect 12 mV at VDD/2 and the last three bisect 1.5 mV around that trip at
+  0.625 VDD, which resolves 94 uV and 188 uV (section 4.1). The capacitors
+  of the array are printed from the run.
 - ``benches/fit_comparator.sp``: the decisions of ``comparator_noise``
   without its held instances. On a 20 ps record that took the transient
   from 17 CPU-s to 3 CPU-s at tt. It gives both decision times and the
@@ -157,12 +164,14 @@ every figure that the fit takes. The decks are the following.
   ``comparator_noise``, integrated up to 1/(2 T_int) from
   ``fit_comparator``.
 - ``benches/fit_cdac.sp``: the CDAC level with the comparator and its loads
-  on the top plates. The capacitors are printed from the run, mismatch draw
-  included, and must follow their unit counts within 10 %. A ramp of VIN over
-  100 ns gives the lag of the charge-weighted P bottom plates, and
+  on the top plates. The capacitors are printed from the run and must follow
+  their unit counts within 10 %, as must those of ``fit_core``. A ramp of VIN
+  over 100 ns gives the lag of the charge-weighted P bottom plates, and
   tau = lag/slope. After sampling at VDD/2, CBOOST B steps both plates
-  together from near VDD/2, which sets each total and so each parasitic. The
-  comparator then decides once with both plates near 0.625 VDD (section 7).
+  together from near VDD/2, which sets each total. The parasitic is that
+  total less the drawn capacitors of the same run, and the model adds it to
+  the capacitors of ``fit_core``. The comparator then decides once with both
+  plates near 0.625 VDD (section 7).
 - ``benches/fit_vcmt.sp``: the load and kicks of ``vcm_buffer_settle``,
   started from the operating point with 2 us of kicks instead of a supply
   ramp and 4 us.
@@ -170,40 +179,121 @@ every figure that the fit takes. The decks are the following.
   buffer (written from ``circuits/adc_core.spice`` by the fit), driven from
   the logic side.
 
-Half an LSB lies inside the offset spread of a mismatch sample, so
-``fit_comparator`` and ``fit_noise`` run with mismatch switched off. Note
-that each deck draws its own mismatch from the run's seed, so the offset and
-the capacitors of one fit come from different instances of one fixed-seed
-sample.
+4.1 Mismatch
+------------
+
+ngspice draws mismatch device by device in the order in which the netlist
+expands, so one seed gives two decks with different netlists two different
+instances. ``fit_core`` therefore includes ``adc_bench.spice`` ahead of any
+instance of its own, and expands the kit buffers of EX_CLK and RST_N and
+then the analog core exactly as the ``ramp``, ``convert`` and ``testmode``
+testbenches do. The fit stops if the top-level instances of ``fit_core``,
+``ramp.sp`` and ``testmode.sp`` differ in name or order.
+
+Every other deck runs with mismatch switched off (``MC_MM_SWITCH`` = 0).
+Half an LSB lies inside the offset spread of a sample, so the decision times
+and the .noise estimate are taken on a comparator without offset. The
+tracking time constants, the top-plate parasitics, the VCMT kicks and the
+delays move little from sample to sample, and in a deck of their own they
+would come from another instance in any case. The VCM buffer's own offset is
+therefore left out. It moves both top plates together, so it reaches a
+decision only through the common-mode dependence of the offset.
+
+The fitted offset at VDD/2 was compared with the direct offset of the
+testmode testbench, which drives the same comparator's top plates through
+100 Ohm after its test-mode search. The figures below are from ``signoff sim
+signoff/annex_dial.toml model_fit --corner tt --samples 2 -j 2`` and
+``signoff sim signoff/annex_dial.toml testmode --corner tt --samples 2 -j 2``
+(schematic with the extracted comparator).
+
+=========  ===============  =================  ==========  ================
+Sample     offset_mid_mv    offset_direct_mv   Difference  offset_high_mv
+           (fit_core)       (testmode)         mV          (fit_core)
+=========  ===============  =================  ==========  ================
+1          -0.703           -0.645             0.058       -0.891
+2          +1.359           +1.360             0.001       +1.359
+=========  ===============  =================  ==========  ================
+
+The difference is within 0.1 mV on both samples, and most of it is the
+94 uV resolution of the search. The earlier fit, which read the offset from
+the ``comparator_offset`` testbench's own instance, gave +1.52 mV and
++0.45 mV for the same seeds (annex-dial design review of the plan, item 31).
+An earlier form of ``fit_core`` with ten decisions at each common mode, in
+two conversions, gave -0.662 mV and +1.342 mV at VDD/2 (the same
+``model_fit`` command), within 0.02 mV of the testmode testbench, and
+-0.791 mV and +1.389 mV at 0.625 VDD, at about twice the CPU time.
+
+The decisions near each trip must come late in the conversion. In scratch
+runs of the deck at tt (not kept), a search at 0.625 VDD that ended on the
+second to fourth decisions of a conversion read -0.703 mV on sample 1,
+against -0.791 mV and -0.805 mV for searches that ended on the last
+decisions. The large bottom plates that have just switched are most likely
+still settling then, and drive a current through the 100 Ohm.
+
+This leaves the search at 0.625 VDD three decisions. An offset step between
+the two common modes moves the transition at code 512, where a step of
+0.45 mV is 0.5 LSB of DNL. The second search is therefore shifted by half
+its 188 uV resolution, so that a trip within about 50 uV of the first reads
+as no step. With the search centred on the first trip instead, the step
+could never read zero, and the largest DNL of the fitted array without
+mismatch rose from 0.05 LSB to 0.10 LSB at tt, ss_cold and ff_hot
+(model_array_dnl, ``signoff sim ... model_fit`` at each corner). With the
+shift it read 0.05 LSB again at tt. A larger step is still read to within
+about 0.14 mV, which is up to 0.16 LSB of DNL at code 512.
+
+4.2 Runs and CPU time
+---------------------
 
 ``make model CORNER=ss`` runs the fit through ``signoff sim`` at the named
-corner and writes ``build/model/ss.params``. The CPU time of the fit is given
-below (``signoff sim ... model_fit`` at each corner, the two extremes side by
-side, one ngspice thread, no mismatch). Its ``fit_cdac`` runs at a largest
-step of 0.1 ns for the kickback figure (section 7).
+corner and writes ``build/model/ss.params``. Its ``fit_cdac`` runs at a
+largest step of 0.1 ns for the kickback figure (section 7). The CPU time of
+each deck at tt is given below, from the ``model_fit`` run of section 4.1
+(one ngspice thread, two runs side by side on a machine shared with other
+runs), against the earlier fit on an idle machine. The other corners were
+not rerun.
 
-================== ========= ========= =========
-Deck               tt        ss_cold   ff_hot
-================== ========= ========= =========
-comparator_offset  6.0       4.8       4.6
-fit_comparator     3.2       2.9       2.6
-fit_noise          0.6       0.6       0.6
-fit_cdac           9.8       9.6       9.6
-fit_vcmt           0.6       0.6       0.8
-fit_timing         3.8       3.7       3.6
-Total, CPU-s       24.0      22.2      21.8
-================== ========= ========= =========
+================== =========== ========== ========== ==========
+Deck, CPU-s        Earlier     No         Sample 1   Sample 2
+                   fit         mismatch
+================== =========== ========== ========== ==========
+comparator_offset  6.0
+fit_core                       52.1       46.3       54.2
+fit_comparator     3.2         3.3        3.5        2.6
+fit_noise          0.6         0.6        1.0        0.6
+fit_cdac           9.8         13.4       11.3       9.6
+fit_vcmt           0.6         0.7        0.9        0.6
+fit_timing         3.8         3.9        4.2        3.6
+Total              24.0        74.0       67.2       71.2
+================== =========== ========== ========== ==========
+
+``fit_core`` costs about 5 CPU-s a decision. The comparator clock's delay
+line switches through ten stages before every decision, and no part of the
+core can be left out without changing the instance. A copy of the deck with
+``rusage`` (tt, sample 1, run by hand outside signoff) took 4,137 time
+points for its 262 ns, 1,283 of them rejected. At ss_cold and ff_hot
+without mismatch it took 45.2 CPU-s and 44.0 CPU-s (``signoff sim ...
+model_fit --corner ss_cold`` and ``--corner ff_hot`` side by side, before
+the half-bin shift of section 4.1).
 
 In a ``ramp`` or ``linearity`` run the fit runs ``fit_cdac`` at 1 ns and
-leaves the kickback figure out. One ramp run at tt took 18.7 CPU-s for its
-fit on an idle machine (``signoff sim ... ramp --corner tt --at
-vin_frac=0.49951171875``), against 21.8 CPU-s at 0.2 ns. In the sign-off run
-of the CI at commit 0f04e53, four runs side by side, the fits of the ramp
-runs took 21 CPU-s to 37 CPU-s with the 0.2 ns deck, and in the CI at
-commit 2b18a1a, two runs side by side, 15 CPU-s to 22 CPU-s with the 1 ns
-deck. The fitted values at
-each corner are given below, from earlier ``make model`` runs with the 0.2 ns
-deck (schematic with the extracted comparator, no mismatch).
+leaves the kickback figure out. The twelve ramp runs of section 5.1 took
+51 CPU-s to 67 CPU-s for their fits, against 15 CPU-s to 22 CPU-s in the CI
+at commit 2b18a1a. The twenty linearity runs at tt of section 6 took
+1,365 CPU-s in all, 68 CPU-s a run, of which 49 CPU-s to 72 CPU-s for the
+fit, against 36.5 CPU-s a run before.
+
+The 84 fits of the CI's sign-off run (24 ramp and 60 linearity runs) took
+1,483 CPU-s at commit 2b18a1a. At about 60 CPU-s each they would take about
+5,000 CPU-s, and the eight runs of model_agreement_mismatch add about
+900 CPU-s, so the sign-off run would grow by roughly 70 CPU-minutes from
+101.6. This is an estimate from the runs above, which ran two at a time on
+a machine shared with other runs. CI was not run.
+
+The fitted values at each corner are given below, from earlier ``make
+model`` runs with the 0.2 ns deck (schematic with the extracted comparator,
+no mismatch), before ``fit_core``. With ``fit_core`` the offsets without
+mismatch at tt are +0.047 mV and -0.047 mV (the ``model_fit`` run of section
+4.1), and the rest of the table was not rerun.
 
 ========================== ========= ========= =========
 Parameter                  tt        ss_cold   ff_hot
@@ -278,29 +368,80 @@ corner's eight runs took 758 CPU-s (tt), 913 CPU-s (ss_cold) and 841 CPU-s
 (ff_hot), about 114 CPU-s for one run at ss_cold, on a machine shared with
 other runs.
 
+5.1 Mismatch samples
+--------------------
+
+The model_agreement_mismatch row (the project's own) holds the same figure
+on mismatch samples 1 and 2 at tt, at the centres of codes 200, 511, 512
+and 800. Its codes are given below, with the same inputs without mismatch,
+from ``signoff sim signoff/annex_dial.toml ramp --corner tt --samples 2 --at
+vin_frac=0.19580078125,0.49951171875,0.50048828125,0.78173828125 -j 2``
+(schematic with the extracted comparator, and the model fitted on each
+sample).
+
+========== =================== =================== ===============
+Sample     Transistor codes    Model codes         model_diff_lsb
+========== =================== =================== ===============
+none       200 511 512 801     200 511 512 800     1 (code 800)
+1          201 512 513 801     201 512 513 801     0
+2          199 510 511 799     198 509 510 798     1 (every input)
+========== =================== =================== ===============
+
+The row is met. Before the fit read the core's own instance, sample 1 gave
+198, 509, 510 and 798 on the model, 3 LSB below the transistors (annex-dial
+design review of the plan, item 31). On sample 2 the model converts one code
+below the transistors at every input. Its offset at VDD/2 (+1.359 mV, about
+1.57 LSB at the input) puts each code centre 0.07 LSB below a transition,
+and the transistors decide higher by the kickback of section 7, which the
+model leaves out. The row is therefore met with no margin on sample 2. Each
+of the twelve runs took 44 CPU-s to 61 CPU-s for the conversion and 51 CPU-s
+to 67 CPU-s for the fit, two runs side by side on a machine shared with
+other runs.
+
 6 Linearity
 ===========
 
 The ``linearity`` command fits the model on its corner and mismatch sample,
-converts a ramp from -2 LSB to VDD + 2 LSB with 18 conversions per code
-(18,505 in all) and a 4096-point sine of 1987 cycles at 2 MS/s (0.970 MHz) at
+converts a ramp from -8 LSB to VDD + 8 LSB with 18 conversions per code
+(18,721 in all) and a 4096-point sine of 1987 cycles at 2 MS/s (0.970 MHz) at
 -0.5 dBFS, and passes the codes to ``scripts/linearity.py``. The codes, the
 parameter file and the records of DNL and INL per code (``density.txt``) and
-of the spectrum (``spectrum.txt``) stay in the run folder. The figures below
-come from the model, worst of ten fixed-seed mismatch samples, from
-``signoff sim signoff/annex_dial.toml linearity --corner CORNER --samples 10
--j 3`` (``make linearity``). ENOB is taken at 1.62 V.
+of the spectrum (``spectrum.txt``) stay in the run folder.
 
-============================ ========= ========= ========= =========
-Figure, worst of 10 samples  tt        ss_cold   ff_hot    Limit
-============================ ========= ========= ========= =========
-dnl_lsb (corner supply)      0.333     0.375     0.333     0.9
-inl_lsb (corner supply)      0.394     0.332     0.421     1.0
-enob_bits (1.62 V)           9.695     9.741     9.629     9.0
-============================ ========= ========= ========= =========
+The capacitors and the comparator offsets of a linearity run are those of
+the whole circuit's instance for the run's seed (section 4.1). The records
+of sample k therefore describe the circuit that the ramp, convert and
+testmode testbenches simulate as sample k, with its mismatch in the array
+and the comparator. The mismatch of the sampling switches, the VCM buffer
+and the delays is left out.
+
+The figures below come from the model, worst of ten fixed-seed mismatch
+samples, from ``signoff sim signoff/annex_dial.toml linearity --corner
+CORNER --samples 10 -j 3`` (``make linearity``). ENOB is taken at 1.62 V.
+The first three columns were made with the earlier fit, which drew the
+offsets on the ``comparator_offset`` testbench and the capacitors on
+``fit_cdac``, each on its own instance of the seed. They are draws of the
+same statistics but not of the circuit's instances.
+
+============================ ========= ========= ========= ========= =========
+Figure, worst of 10 samples  tt        ss_cold   ff_hot    tt,       Limit
+                                                           fit_core
+============================ ========= ========= ========= ========= =========
+dnl_lsb (corner supply)      0.333     0.375     0.333     0.445     0.9
+inl_lsb (corner supply)      0.394     0.332     0.421     0.420     1.0
+enob_bits (1.62 V)           9.695     9.741     9.629     9.690     9.0
+============================ ========= ========= ========= ========= =========
+
+The last column was made with ``fit_core`` and the present bench, 18
+conversions a code (``signoff sim signoff/annex_dial.toml linearity --corner
+tt --samples 10 -j 2``). All three worst figures come from sample 9, whose
+comparator has +2.95 mV of offset at VDD/2 in the whole circuit, 3.4 LSB at
+the input. With the ramp ending 2 LSB past VDD, as it did before, code 1023
+was never reached on that sample and the run failed, so the ramp now runs
+8 LSB past each end. The ss_cold and ff_hot columns were not rerun.
 
 Every row is met, including the stretch rows (ENOB 9.3 bit, DNL 0.5 LSB).
-These runs used 24 conversions per code, a DNL resolution of 1/24 LSB. The
+The runs of the first three columns used 24 conversions per code, a DNL resolution of 1/24 LSB. The
 bench now uses 18 to save CPU time, and the figures of the final sign-off run
 are in the datasheet. At 1.62 V the worst DNL was 0.417 LSB (tt),
 0.375 LSB (ss_cold) and 0.458 LSB (ff_hot). One run took 36.5 CPU-s (tt),
@@ -379,5 +520,6 @@ comparator, the charge injection of the switches, the leakage of the boosted
 gates and the supply resistance. The tracking error comes from one time
 constant for the whole P array. The VCMT error is linear in the input step
 and ignores the history before the last conversion. Mismatch enters through
-the capacitors and the comparator offset of the fit's own sample, and the
-model draws none of its own.
+the capacitors and the comparator offsets of the whole circuit's instance of
+the run's sample, and the model draws none of its own. The other fitted
+figures are those of the circuit without mismatch.

@@ -40,8 +40,10 @@ simulates its extracted layout. The SAR logic is `rtl/sar_logic.sv`, which runs
 inside ngspice through d_cosim and Verilator in every whole-circuit testbench,
 with the delays of its routed layout from the kit's stock OpenROAD flow
 (`flow/`). `model/annex_dial_model.sv` is a real-number SystemVerilog model of
-the macro around the same logic, which `scripts/model_fit.py` fits from the
-block testbenches at any corner. The linearity records are made on it.
+the macro around the same logic, which `scripts/model_fit.py` fits at any
+corner. The comparator offsets and the capacitors come from the whole
+circuit's own mismatch instance, and the other figures from block
+testbenches without mismatch. The linearity records are made on it.
 
 | Block              | File                         | Described in                                         |
 |--------------------|------------------------------|------------------------------------------------------|
