@@ -31,6 +31,7 @@ TOP_WIRE_FF        = 25.0
 BOTTOM_FF_PER_UNIT = 0.1
 UNIT_FF_TT         = 2.65
 PASS_WIDTH         = 0.5
+PULL_WIDTH         = 2.2    # M inverter PMOS per size step, matches the 0.5 um NMOS at tt
 GATE_WIRE_FF       = 50.0
 ONB_WIRE_FF        = 60.0
 
@@ -76,9 +77,6 @@ def side_lines(side):
             control = f"{node}_d"
             kind, source = driver_input(side, name, half)
             tag = f"{side}{name}{half}".upper()
-            if side == "m" and kind == "rail":
-                lines.append(f"XC{tag} {top} {source} sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult={cells} m={cells}")
-                continue
             lines.append(f"XC{tag} {top} {node} sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult={cells} m={cells}")
             lines.append(f"CB{tag} {node} VSS {BOTTOM_FF_PER_UNIT * cells:.4g}f ; estimated bottom-plate parasitic")
             if side == "p":
@@ -86,10 +84,14 @@ def side_lines(side):
                 lines.append(device(f"XN{tag}", node, "vin_gate", "vin", "VSS", NFET, width))
                 lines.append(device(f"XP{tag}", node, "bottom_onb", "vin", "VDD", PFET, width))
             if kind == "rail":
+                # The M halves that never leave a rail stay on through a device
+                # like their P twin's, so that the comparator's kickback meets the
+                # same bottom-plate impedance on both sides.
+                on_low, on_high = ("drive_enb", "drive_en") if side == "p" else ("VSS", "VDD")
                 if source == "VREFT":
-                    lines.append(device(f"XD{tag}", node, "drive_enb", "VREFT", "VDD", PFET, 1.0 * driver_size))
+                    lines.append(device(f"XD{tag}", node, on_low, "VREFT", "VDD", PFET, 1.0 * driver_size))
                 else:
-                    lines.append(device(f"XD{tag}", node, "drive_en", "VREFB", "VSS", NFET, 0.5 * driver_size))
+                    lines.append(device(f"XD{tag}", node, on_high, "VREFB", "VSS", NFET, 0.5 * driver_size))
                 continue
             if side == "m" and kind in ("buf", "inv"):
                 # M-side plates wait for drive_en like the tri-state P side. In test
@@ -103,7 +105,7 @@ def side_lines(side):
             if side == "p":
                 lines.append(f"XD{tag} {node} {control} drive_en drive_enb VREFT VREFB VDD VSS cdac_driver size={driver_size:g}")
             else:
-                lines.append(device(f"XDU{tag}", node, control, "VREFT", "VDD", PFET, 1.0 * driver_size))
+                lines.append(device(f"XDU{tag}", node, control, "VREFT", "VDD", PFET, PULL_WIDTH * driver_size))
                 lines.append(device(f"XDL{tag}", node, control, "VREFB", "VSS", NFET, 0.5 * driver_size))
         lines.append("")
     return lines
