@@ -2,22 +2,20 @@
 * cdac_driver.spice    tri-state P-side bottom-plate driver
 * ----------------------------------------------------------------------------
 
-* Each stacked device is twice as wide as the output device it replaces, so
-* the series resistance of each path is kept. The enable devices sit at the
-* output. A data device that is off then leaves its inner node at the level
-* of the output, and the enable edge that follows pushes that node towards
-* mid-rail rather than beyond a rail.
+* The enable devices sit at the output. A data device that is off then
+* leaves its inner node at the level of the output, and the enable edge that
+* follows pushes that node towards mid-rail rather than beyond a rail.
 *
-* The two paths have equal on-resistance at tt (1.64 kOhm at size 1). The
-* comparator's kickback divides between the top plates by the impedance of
-* every bottom plate, and a decided bit puts its P pair on one path and its M
-* pair on the other, so unequal paths shift the threshold with the code.
+* Both paths have 1.64 kOhm at size 1 and tt. The comparator's kickback
+* divides between the top plates by every bottom-plate impedance, and a
+* decided bit puts its P pair on one path and its M pair on the other, so
+* unequal paths shift the threshold with the code.
 .subckt cdac_driver bottom d en enb VREFT VREFB VDD VSS size=1
 .param wpull={4.2*size}
 .param wpush={1.0*size}
 
 Xpull_en  bottom   enb  pull_mid VDD sky130_fd_pr__pfet_01v8 w={wpull} l=0.15 ad={0.29*wpull} as={0.29*wpull} pd={2*(wpull+0.29)} ps={2*(wpull+0.29)} ; 4.2 um per size step, the stack matches the NMOS stack
 Xpull     pull_mid d    VREFT VDD sky130_fd_pr__pfet_01v8 w={wpull} l=0.15 ad={0.29*wpull} as={0.29*wpull} pd={2*(wpull+0.29)} ps={2*(wpull+0.29)} ; as pull_en
-Xpush     push_mid d    VREFB VSS sky130_fd_pr__nfet_01v8 w={wpush} l=0.15 ad={0.29*wpush} as={0.29*wpush} pd={2*(wpush+0.29)} ps={2*(wpush+0.29)} ; 1 um per size step
+Xpush     push_mid d    VREFB VSS sky130_fd_pr__nfet_01v8 w={wpush} l=0.15 ad={0.29*wpush} as={0.29*wpush} pd={2*(wpush+0.29)} ps={2*(wpush+0.29)} ; 1 um per size step, twice the NMOS of the M inverter
 Xpush_en  bottom   en   push_mid VSS sky130_fd_pr__nfet_01v8 w={wpush} l=0.15 ad={0.29*wpush} as={0.29*wpush} pd={2*(wpush+0.29)} ps={2*(wpush+0.29)} ; as push
 .ends cdac_driver

@@ -103,35 +103,140 @@ sampled charge. The break-before-make driver of the first build had hidden the
 race behind its slow make. The gate now takes ``bottom_on``, which falls a few
 ns after the top plates open, and the same run gave 512.
 
-8 Comparator margin at code centres above mid-scale
----------------------------------------------------
+8 Kickback on unequal bottom-plate drivers
+------------------------------------------
 
-The ramp inputs sit at code centres, half an LSB from each transition. In the
-eight-input ramp at tt the inputs at codes 700, 870 and 1020 now convert one
-code high, and at ff_hot the input at code 512 does (schematic, ``signoff sim``
-of ``ramp``, extracted comparator). Both rows still hold (1 LSB at most, 2 LSB
-at most). At the last decision for code 700 the residue between the top plates
-0.2 ns before the clock was +0.43 mV with the first build, which decided
-correctly, and +0.41 mV with the present CDAC, which decided wrongly. A trial
-run with the top-plate switches back at size 4 gave +0.44 mV and also decided
-wrongly. One comparator LSB there is
-0.86 mV. The decision threshold in the converter at that common mode (1.04 V)
-thus lies about half an LSB from zero, and a few microvolts of change in the
-CDAC move these codes. The comparator's own offset does not explain it. The
-offset testbench, which drives the inputs through 1 kOhm, gives 0.067 mV at
-both common modes on the extracted layout without mismatch (``signoff sim`` of
-``comparator_offset`` at tt with ``--samples 0``). The rest arises while the
-comparator decides on the floating top plates, and its cause has not been
-found yet. It will show in the model as a step of about half an LSB at code
-512 and must be measured there.
+With the plain drivers and the tied halves in place, the ramp inputs at the
+centres of codes 700, 870 and 1020 converted one code high at tt, and at
+ff_hot the input at code 512 did as well (schematic, ``signoff sim`` of
+``ramp``, extracted comparator). The test-mode transition at TCODE = 0x300
+read 0.578 LSB low on the nominal circuit (``signoff sim
+signoff/annex_dial.toml testmode --corner tt --samples 0 --at tcode=768``).
+The residue before each last decision followed the charge equations, and
+the comparator's own offset is 0.067 mV at both common modes
+(``comparator_offset`` at tt with ``--samples 0``), so the error arose while
+the comparator decided on the floating top plates.
 
-The model's fit later showed that the P and M top-plate totals agree within
-0.1 fF, so the boost step does not cause it, and that the plates agree with
-the model within 0.1 mV before each of the last decisions. The shift comes
-from the comparator's kickback on the floating plates within 0.2 ns of the
-clock edge, which depends on the drivers' state as well as the common mode
-(note on the real-number model, section 7). The model leaves it out, so
-model_agreement is met with no margin at tt and ff_hot.
+8.1 Cause
+~~~~~~~~~
+
+When the comparator clock rises, the input pair draws charge from both top
+plates, and their common mode falls by about 17 mV during one decision at
+tt. Within that time the drivers do not hold the bottom plates, because a
+driver and its capacitor have a time constant of 0.1 ns to 0.4 ns from C5
+up to CBOOST. Each top plate then moves by the kick divided by a capacitance
+that depends on every bottom-plate driver on its side, and the side with
+the weaker drivers moves further. Two differences between the sides made
+part of the common-mode kick differential.
+
+1. M-side CBOOST A and C0B were tied to VREFT and VREFB, while their P twins
+   reach the same rails through a 6 um PMOS and a 0.5 um NMOS. The P plate
+   fell further at every code, which raised VDACM - VDACP during the
+   decision and made the comparator decide high early.
+2. The PMOS path of every driver had 2.2 times the on-resistance of its
+   NMOS path (3.62 kOhm against 1.64 kOhm at size 1, tt, from a
+   single-device operating point at 1.8 V). A decided bit puts its P pair
+   on one path and its M pair on the other, so this part followed the code.
+   It added to the first above mid-scale, where most P pairs sit on VREFT,
+   and cancelled it near code 0.
+
+8.2 Decision testbench
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ``decision`` testbench (``benches/decision.sp``) holds the analog core at
+the capacitor state of a test-mode decision at ``tcode``, which for an odd
+``tcode`` is also the state of the last ramp decision for ``tcode`` - 1. The
+logic-side nets come from sources through kit ``buf_2`` cells. Each run
+samples VIN once and clocks the comparator once, and VIN is bisected in
+eight runs over one LSB on either side of the ideal transition into
+``tcode``. The bench prints the trip against that transition
+(``trip_lsb``), the residue VDACM - VDACP 0.2 ns before the clock at the
+trip (``threshold_mv``, the threshold that the comparator shows on its
+plates), the mean change of the residue from the clock edge until the
+latch nodes cross VDD/2 (``kick_mv``) and the LSB at the comparator inputs.
+A positive threshold means a late decision.
+
+The bench needs a largest time step of 0.1 ns. Before the change, a run at
+1 ns put the trip at ``tcode`` = 701 at +0.24 LSB against -0.59 LSB at
+0.1 ns, and at 768 it found no trip within +1 LSB. The whole-circuit decks
+run at 1 ns and showed the same shift as the bench at 0.1 ns, which was not
+examined further.
+
+The table below gives every run, at tt without mismatch, on the schematic
+with the extracted comparator (``signoff sim signoff/annex_dial.toml
+decision --corner tt --at tcode=N``). One LSB at the comparator inputs
+measured 0.865 mV to 0.867 mV in every run. Each run took about 3.5 minutes
+of wall time for its eight transients.
+
+========================== ===== ======== ============ =======
+Build                      tcode trip_lsb threshold_mv kick_mv
+========================== ===== ======== ============ =======
+Before the change          701   -0.590   -0.482       +0.464
+Before the change          768   -0.629   -0.516       +0.494
+M-side halves only         3     +0.590   +0.525       -0.402
+M-side halves only         151   +0.449   +0.404       -0.285
+M-side halves only         701   -0.066   -0.041       +0.089
+M-side halves only         768   -0.152   -0.115       +0.142
+Both changes               3     +0.059   +0.068       +0.002
+Both changes               768   +0.066   +0.075       -0.009
+========================== ===== ======== ============ =======
+
+The M-side halves alone moved the thresholds at 701 and 768 by about
+0.44 mV and left a part that follows the code. Over the four states it fits
++0.097 LSB less 0.0019 LSB for every unit of capacitance that the P side
+holds on PMOS paths beyond the M side (C8 counts 128 units, C0A half a
+unit, the mid-state halves none). With both changes the threshold lies
+within 0.01 mV of the comparator's own offset at both ends of the range.
+
+8.3 Change
+~~~~~~~~~~
+
+The changes are in ``scripts/cdac_netlist.py`` and
+``circuits/cdac_driver.spice``, and are listed below.
+
+- M-side CBOOST A reaches VREFT through a 6 um PMOS with its gate on VSS,
+  and M-side C0B reaches VREFB through a 0.5 um NMOS with its gate on VDD,
+  as their P twins do while the drivers are enabled. Both carry the same
+  estimated bottom-plate parasitic as the P side.
+- The PMOS of the M-side inverter is 2.2 um per size step (was 1 um), and
+  each PMOS of the ``cdac_driver`` stack is 4.2 um per size step (was 2 um).
+  The NMOS widths are unchanged.
+
+The match holds for any ``driver_size``, because both paths scale with it.
+It is exact at tt only. Per unit width the PMOS has 5.5 times the NMOS
+on-resistance at ss and -40 C and 3.8 times at ff and 85 C (the same
+operating point), so the paths differ by up to 24 % at the extremes.
+
+8.4 Results
+~~~~~~~~~~~
+
+The table below gives the ramp after the change, from ``signoff sim
+signoff/annex_dial.toml ramp --corner CORNER -j 2`` (schematic with the
+extracted comparator, model fitted at the same corner).
+
+========== =============================== ============== =====================
+Corner     Transistor codes (ideal codes   model_diff_lsb Conversion time, ns
+           3 150 300 511 512 700 870 1020) worst
+========== =============================== ============== =====================
+tt         3 150 300 511 512 700 870 1020  0              145.9 to 147.2
+ss_cold    3 150 300 511 512 700 870 1020  0              224.7 to 229.9
+ff_hot     3 150 300 511 512 700 870 1020  0              119.7 to 120.0
+========== =============================== ============== =====================
+
+With TCODE = 0x300 the nominal circuit read +0.078 LSB in test mode after the
+change, against -0.578 LSB before, and its direct offset was +0.078 LSB
+(0.069 mV) in both runs (``signoff sim signoff/annex_dial.toml testmode
+--corner tt --samples 0 --at tcode=768``, 1/32 LSB steps).
+
+The change did not move the other whole-circuit rows. A convert run at
+ss_cold with VIN = VDD gave a conversion time of 228.9 ns, a common-mode
+deviation of 0.1262 VDD, ten clocks and at least 12.5 ns of settling before
+each clock, and one at tt with VIN = VDD/2 drew 0.206 mW with at least 5.8 ns
+of settling (``signoff sim ... convert`` at ``vin_frac`` = 1.0 and 0.5). That
+input lies exactly on the transition into code 512 and converted as 511,
+which the comparator's own offset of +0.078 LSB explains. One whole-circuit
+conversion at ss_cold took 44 CPU-s to 54 CPU-s in the ramp runs above, two
+runs side by side.
 
 9 Simulation time after the CDAC change
 ---------------------------------------

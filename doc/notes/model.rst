@@ -248,35 +248,29 @@ row holds it at 1.62 V (``comparator_noise``).
 The ``ramp`` command converts each of its eight inputs once on the whole
 circuit (``benches/ramp.sp``, extracted comparator) and once on the model
 fitted at the same corner, and prints ``code_error_lsb`` and
-``model_diff_lsb``. The table gives the model's agreement, from
-``signoff sim signoff/annex_dial.toml ramp --corner CORNER -j 3``.
-
-========== =============================== =========================== ================== ===============
-Corner     Transistor codes (ideal codes   model_diff_lsb, worst       Conversion time,   CPU-s per run
-           3 150 300 511 512 700 870 1020)                             transistor, model  (circuit, fit)
-========== =============================== =========================== ================== ===============
-tt         3 150 300 511 512 701 871 1021  1 (codes 700, 870, 1020)    150.0-151.4,       75, 21
-                                                                       151.3-151.9
-ss_cold    3 150 300 511 512 700 870 1020  0                           217.2-222.3,       88, 25
-                                                                       220.6-221.5
-ff_hot     3 150 300 511 513 701 871 1021  1 (codes 512, 700, 870,     123.5-124.0,       80, 24
-                                           1020)                       115.6-115.9
-========== =============================== =========================== ================== ===============
-
-These runs were made while the comparator clock's delay had fifteen plain
-stages. The sign-off run of CI, with the final delay, gave the same codes on
-the transistors and the model at every input and corner, with conversion
-times of 146.1 ns to 147.3 ns (tt), 224.8 ns to 229.8 ns (ss_cold) and
-119.7 ns to 120.1 ns (ff_hot) on the transistors against 144.9 ns to
-145.4 ns, 227.0 ns to 228.0 ns and 112.6 ns to 113.0 ns on the model.
-
-The model gave the ideal code at every input and corner. Its conversion time
-follows the transistors within 4 ns at tt and ss_cold. At ff_hot it is 8 ns
-short, which was not examined. The limit of 1 LSB is met at every corner,
-with no margin at tt and ff_hot, for the reason given in section 7. Each
-corner's eight runs took 758 CPU-s (tt), 913 CPU-s (ss_cold) and 841 CPU-s
-(ff_hot), about 114 CPU-s for one run at ss_cold, on a machine shared with
+``model_diff_lsb``. The table gives the model's agreement after the
+bottom-plate drivers were matched, from ``signoff sim
+signoff/annex_dial.toml ramp --corner CORNER -j 2``, on a machine shared with
 other runs.
+
+========== =============================== ============== ================== ===============
+Corner     Transistor codes (ideal codes   model_diff_lsb Conversion time,   CPU-s per run
+           3 150 300 511 512 700 870 1020) worst          transistor, model  (circuit, fit)
+========== =============================== ============== ================== ===============
+tt         3 150 300 511 512 700 870 1020  0              145.9-147.2,       44-54, 16-18
+                                                          144.9-145.4
+ss_cold    3 150 300 511 512 700 870 1020  0              224.7-229.9,       44-54, 15-17
+                                                          227.0-228.0
+ff_hot     3 150 300 511 512 700 870 1020  0              119.7-120.0,       52-75, 16-21
+                                                          112.6-113.0
+========== =============================== ============== ================== ===============
+
+The transistors and the model gave the ideal code at every input and corner.
+Before the drivers were matched, the transistors converted codes 700, 870
+and 1020 one code high at tt, and codes 512, 700, 870 and 1020 one code high
+at ff_hot (section 7). The model's conversion time follows the transistors
+within 3 ns at tt and ss_cold. At ff_hot it is 7 ns short, which was not
+examined.
 
 6 Linearity
 ===========
@@ -309,66 +303,53 @@ first set of runs, fitted with the C8 and CBOOST steps averaged (section 4),
 gave a DNL of 0.583 LSB at code 512 at tt, from the 4.2 fF that that fit put
 between the plates.
 
-7 Comparator decisions above mid-scale
-======================================
+7 Comparator decisions on the floating plates
+=============================================
 
-On the transistors the inputs at the centres of codes 700, 870 and 1020
-convert one code high at tt, and at ff_hot the input at code 512 does as
-well (Whole-circuit design notes, section 8). The model converts them
-exactly, so ``model_diff_lsb`` is 1 LSB there and the model_agreement row is
-met with no margin. The following was found.
+The comparator decides on the floating top plates, and its kickback moves
+them during the integration phase. The model gives the comparator its own
+offset only (section 2), which is enough while the kick stays common mode.
+Before the bottom-plate drivers were matched, part of the kick became
+differential. The transistors then decided about half an LSB early above
+mid-scale, the inputs at codes 700, 870 and 1020 converted one code high at
+tt, and the model converted them exactly, so model_agreement was met with no
+margin. The cause and the change are in the whole-circuit design notes,
+section 8.
 
-1. The P and M top plates are equal. The CBOOST step gives totals that agree
-   within 0.1 fF at every corner (section 4), which moves a transition at
-   code 512 by less than 0.01 LSB. A separate a_P and a_M do not explain the
-   codes.
-2. The CDAC follows its charge equations. In the ``ramp`` record at tt at
-   code 700, VDACM - VDACP 0.2 ns before each of the last seven clocks lies
-   within 0.1 mV of the model's value with the tt parameters. Before the last
-   decision it is -0.41 mV, which should decide low.
-3. The comparator moves its own inputs. Within 0.2 ns of each clock edge,
-   VDACM - VDACP rises, and its mean over the first 1.5 ns (about the
-   integration phase) lies above its level before the clock by the amounts
-   below, for the last four decisions of each conversion (``ramp`` record at
-   tt). At code 700 the last decision therefore sees +0.02 mV and resolves
-   high. The offset testbench cannot show this, because it drives both
-   inputs through equal 1 kOhm sources.
+After the change the ``decision`` testbench shows the threshold on the real
+plates at the comparator's own offset. The table below gives its threshold
+against the offset that the fit takes from ``comparator_offset`` (nine
+bisection steps, 47 uV), both without mismatch, on the schematic with the
+extracted comparator (``signoff sim signoff/annex_dial.toml decision
+--corner CORNER --at tcode=N``, and the ``model.params`` of the ``ramp``
+runs of section 5).
 
-   ================ ============ ======================================
-   Input (code)     Common mode  Mean change over 1.5 ns, mV
-   ================ ============ ======================================
-   3                0.621 VDD    -0.08, -0.06, +0.14, +0.11
-   512              0.622 VDD    +0.30, +0.26, +0.28, +0.41
-   700              0.577 VDD    +0.59, +0.56, +0.25, +0.43
-   870              0.536 VDD    +0.23, +0.73, +0.65, +0.47
-   1020             0.500 VDD    +0.73, +0.59, +0.25, +0.42
-   ================ ============ ======================================
+======= ===== ============ ============== ========== ===========
+Corner  tcode threshold_mv offset_high_mv Shift, mV  Shift, LSB
+======= ===== ============ ============== ========== ===========
+tt      3     +0.068       +0.070         -0.002     -0.00
+tt      768   +0.075       +0.070         +0.005     +0.01
+ss_cold 3     +0.119       +0.070         +0.049     +0.06
+ss_cold 768   +0.018       +0.070         -0.052     -0.07
+ff_hot  3     -0.019       +0.117         -0.136     -0.14
+ff_hot  768   +0.145       +0.117         +0.028     +0.03
+======= ===== ============ ============== ========== ===========
 
-4. The shift depends on the state of the array, not only on the common
-   mode. At code 3 and code 512 the common mode is the same and the shift is
-   0.1 mV against 0.3 mV to 0.4 mV. With most P halves on VREFT (codes from
-   512 up) it is larger than with most on VREFB. A comparator on two floating
-   5.49 pF plates reset through ``sample_switch`` cells (a scratch deck at
-   tt, not kept) tripped between 0 and +0.2 mV at 0.5, 0.577 and 0.625 VDD,
-   as in the offset testbench, so floating inputs alone do not cause it. The
-   bottom-plate drivers of the two sides differ (tri-state stacks on P,
-   gated inverters on M), and their impedance during the kick is the likely
-   cause, which has not been shown.
-5. ``fit_cdac`` measures the shift with both plates in their mid state near
-   0.62 VDD and ``make model`` records it in the parameter file
-   (``kickback_high_mv``, derived): +0.45 mV at tt, +0.37 mV at ss_cold and
-   +0.56 mV at ff_hot (``signoff sim ... model_fit`` at each corner, with
-   the extracted comparator, at a largest time step of 0.1 ns). The figure
-   needs that step: at tt it read 0.28 mV at 1 ns, 0.19 mV at 0.2 ns,
-   0.446 mV at 0.1 ns and 0.447 mV at 0.05 ns. The fits inside the ramp
-   and linearity runs take 1 ns, where the model's parameters agree within
-   0.1 %, and leave the figure out. An earlier trial, with the 0.2 ns
-   figures (+0.19 mV at tt) applied as an offset that follows the common
-   mode (with +0.27 mV near VDD/2, from a decision before the CBOOST step),
-   converted codes 3, 150 and 512 one high at tt and 700, 870 and 1020
-   exactly, the reverse of the transistors. It was not repeated with the
-   0.1 ns figures. The model leaves the shift out until it can be fitted
-   against the state of the array.
+A positive shift is a late decision. At tt the threshold lies within 0.01 LSB
+of the offset. At ss_cold and ff_hot a shift of up to 0.14 LSB remains, with
+opposite signs at the two ends of the range, because the PMOS and NMOS paths
+of the drivers are matched at tt only (whole-circuit design notes,
+section 8.3). The ramp converted every input exactly at all three corners on
+both the transistors and the model (section 5).
+
+The model takes no term for this shift. It follows the state of the array,
+so a fit would need at least two bisections of the decision testbench in
+every fit. Each bisection runs eight transients at a 0.1 ns step, and one
+such transient took 24 CPU-s at tt (a scratch copy of the deck), against
+15 CPU-s to 21 CPU-s for a whole fit now. At tt the term would be zero. The ``kickback_high_mv`` figure of ``fit_cdac``, which
+``make model`` records among the derived figures, read +0.021 mV at tt after
+the change, against +0.45 mV before (``signoff sim signoff/annex_dial.toml
+model_fit --corner tt``).
 
 
 8 Not covered

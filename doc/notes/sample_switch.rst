@@ -85,13 +85,13 @@ and the smaller halves use the minimum size. The table below gives the sizes.
 ======================== ========= ========= ============= ==================
 Node                     Units     Pass size P driver      M driver
 ======================== ========= ========= ============= ==================
-CBOOST A                 256       4         PMOS 6 um     tied to VREFT
+CBOOST A                 256       4         PMOS 6 um     PMOS 6 um, on
 CBOOST B                 256       4         6             6
 C8 halves (2)            128 each  2         3             3
 C7 halves (2)            64 each   1         1.5           1.5
 C6 to C1 halves (12)     32 to 1   1         1             1
 C0A                      1         1         1             1
-C0B                      1         1         NMOS 0.5 um   tied to VREFB
+C0B                      1         1         NMOS 0.5 um   NMOS 0.5 um, on
 VCMT to P top plate      2048      8         none          none
 VCMT to M top plate      2048      8         none          none
 P to M top plate (two)   2048      4 each    none          none
@@ -266,21 +266,25 @@ unchanged.
 
 The P-side driver (``cdac_driver``) is a clocked inverter between VREFT and
 VREFB. Its PMOS stack is an enable device on ``enb`` at the output and a data
-device on ``d`` at VREFT, and its NMOS stack is the mirror. Each stacked device
+device on ``d`` at VREFT, and its NMOS stack is the mirror. Each stacked NMOS
 is twice as wide as the output device of the first build, so the series
-resistance is kept. While ``drive_en`` is low both stacks are off and the pass
+resistance is kept, and each stacked PMOS is 4.2 um per size step, so that the
+PMOS stack matches the NMOS stack. While ``drive_en`` is low both stacks are off and the pass
 devices drive the bottom plate. With the enable devices at the output, a data
 device that is off leaves its inner node at the output's level, and the
 enable edge that follows pushes that node towards mid-rail rather than beyond a
 rail.
 
 The M-side driver is a plain inverter of two kit devices, written into the CDAC
-level by the script. Halves that only ever sit at one rail keep no more than
-they need. M-side CBOOST A is tied to VREFT and M-side C0B
-to VREFB. P-side CBOOST A samples VIN and then only goes to VREFT, so its
-driver is one 6 um PMOS gated by ``drive_enb``, and P-side C0B is driven by one
-0.5 um NMOS gated by ``drive_en``. The top-plate totals are unchanged, because
-only bottom plates are tied.
+level by the script, with a 2.2 um PMOS and a 0.5 um NMOS per size step. In
+both drivers the PMOS path has the on-resistance of the NMOS path at tt,
+because the comparator's kickback divides between the top plates by the
+bottom-plate impedances (whole-circuit design notes, section 8). P-side
+CBOOST A samples VIN and then only goes to VREFT, so its driver is one 6 um
+PMOS gated by ``drive_enb``, and P-side C0B is driven by one 0.5 um NMOS
+gated by ``drive_en``. The M-side twins, which only ever sit at one rail,
+reach it through the same device with its gate on the other rail, so that
+both sides present the same impedance during a decision.
 
 3.2 Ports
 ---------
@@ -298,7 +302,7 @@ enb       Low to drive, ``drive_enb`` from a kit ``inv_1``
 VREFT     Source of the PMOS stack (VDD in this product)
 VREFB     Source of the NMOS stack (VSS in this product)
 VDD, VSS  Wells and substrate
-size      Scale of the devices (at least 1), 2 um PMOS and 1 um NMOS per step
+size      Scale of the devices (at least 1), 4.2 um PMOS and 1 um NMOS per step
 ========= ======================================================================
 
 3.3 Results
@@ -309,13 +313,17 @@ together (512 units) onto a top plate that also carries CBOOST A on its single
 PMOS, a lumped 256 units of C7 to C0B on a driver held at VREFB, and Cx of 1024
 units to VSS. The settling time runs from the driver input edge to the top
 plate staying within 0.25 of a comparator LSB (VDD/8192) of its final value,
-and the worse direction is printed. The figures below come from the schematic.
+and the worse direction is printed. The figures below come from the schematic
+with the PMOS stack at 4.2 um per size step (``signoff sim
+signoff/annex_dial.toml cdac_driver --corner tt,ss_cold,ff_hot``). At 2 um
+per step they were 2.74 ns, 4.85 ns and 1.76 ns, with 6.4 mV, 10.2 mV and
+3.5 mV of overshoot.
 
 ============ ======= ======= ======= ========
 Figure       tt      ss_cold ff_hot  Budget
 ============ ======= ======= ======= ========
-settle_ns    2.74    4.85    1.76    13
-overshoot_mv 6.4     10.2    3.5     none
+settle_ns    2.42    4.06    1.56    13
+overshoot_mv 5.5     9.3     6.2     none
 ============ ======= ======= ======= ========
 
 4 Phases in the analog core

@@ -34,7 +34,8 @@ nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The CDAC level
 which share VIN. The P-side drivers are tri-state inverters and the M-side
 drivers plain inverters behind kit gates that hold them until the bottom
 plates have opened, and the two M halves that only ever sit at one rail
-(CBOOST A and C0B) are tied to it. The comparator is drawn by
+(CBOOST A and C0B) reach it through a device that is always on. Both sides
+present the same bottom-plate impedance to the comparator's kickback. The comparator is drawn by
 `layout/comparator.py` with a common-centroid input pair, and every testbench
 simulates its extracted layout. The SAR logic is `rtl/sar_logic.sv`, which runs
 inside ngspice through d_cosim and Verilator in every whole-circuit testbench,
@@ -129,11 +130,12 @@ comparator_noise met on the extracted layout (0.171 LSB at worst, at ff_hot).
 The drawn comparator is 12.76 um by 36.63 um (467.4 um2) and carries 87.6 fF
 of extracted wiring capacitance. The noise figures of the two configurations
 come from two extractions of the same layout, and the difference between them
-was not examined. The cdac_driver and vcm_buffer_settle testbenches carry no
-row, so `signoff run` does not run them, and their figures in the notes come
-from `signoff sim`. The three codes one LSB high above mid-scale at tt come
-from the comparator's kickback on the floating top plates (whole-circuit
-design notes, section 8), which the model leaves out.
+was not examined. The cdac_driver, vcm_buffer_settle and decision testbenches
+carry no row, so `signoff run` does not run them, and their figures in the
+notes come from `signoff sim`. The three codes one LSB high above mid-scale at
+tt in the table came from the comparator's kickback on unequal bottom-plate
+drivers. The drivers were matched after that run, and the ramp then gave
+every code exactly (whole-circuit design notes, section 8).
 
 The final CI run (`/usr/bin/time -v .ci/run` in a fresh clone with an empty
 HOME, at commit 2b18a1a) exited 0 after 51 min 08 s of wall time on 8 cores
