@@ -31,7 +31,8 @@ TOP_WIRE_FF        = 25.0
 BOTTOM_FF_PER_UNIT = 0.1
 UNIT_FF_TT         = 2.65
 PASS_WIDTH         = 0.5
-PULL_WIDTH         = 2.2    # M inverter PMOS per size step, matches the 0.5 um NMOS at tt
+PULL_RATIO         = 4.4
+PUSH_MIN           = 0.42
 GATE_WIRE_FF       = 50.0
 ONB_WIRE_FF        = 60.0
 
@@ -105,8 +106,11 @@ def side_lines(side):
             if side == "p":
                 lines.append(f"XD{tag} {node} {control} drive_en drive_enb VREFT VREFB VDD VSS cdac_driver size={driver_size:g}")
             else:
-                lines.append(device(f"XDU{tag}", node, control, "VREFT", "VDD", PFET, PULL_WIDTH * driver_size))
-                lines.append(device(f"XDL{tag}", node, control, "VREFB", "VSS", NFET, 0.5 * driver_size))
+                # The PMOS has 4.4 times the on-resistance of an NMOS of equal
+                # width at tt, so the NMOS is narrowed until the two paths match.
+                pull = max(1.0 * driver_size, PULL_RATIO * PUSH_MIN)
+                lines.append(device(f"XDU{tag}", node, control, "VREFT", "VDD", PFET, round(pull, 2)))
+                lines.append(device(f"XDL{tag}", node, control, "VREFB", "VSS", NFET, round(pull / PULL_RATIO, 2)))
         lines.append("")
     return lines
 

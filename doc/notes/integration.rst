@@ -198,14 +198,41 @@ The changes are in ``scripts/cdac_netlist.py`` and
   and M-side C0B reaches VREFB through a 0.5 um NMOS with its gate on VDD,
   as their P twins do while the drivers are enabled. Both carry the same
   estimated bottom-plate parasitic as the P side.
-- The PMOS of the M-side inverter is 2.2 um per size step (was 1 um), and
-  each PMOS of the ``cdac_driver`` stack is 4.2 um per size step (was 2 um).
-  The NMOS widths are unchanged.
+- The NMOS of every driver is narrowed until its path matches the PMOS
+  path, which keeps the on-resistance of a 1 um PMOS per size step. The
+  M-side inverter has a PMOS of 1 um per size step and an NMOS of
+  1/4.4 of that, and each ``cdac_driver`` NMOS is twice the inverter's NMOS
+  with each PMOS 4.2 times that NMOS. Where the inverter's NMOS would fall
+  below 0.42 um (size below 1.85), it stays at 0.42 um and the PMOS grows
+  to 1.85 um.
 
-The match holds for any ``driver_size``, because both paths scale with it.
-It is exact at tt only. Per unit width the PMOS has 5.5 times the NMOS
-on-resistance at ss and -40 C and 3.8 times at ff and 85 C (the same
-operating point), so the paths differ by up to 24 % at the extremes.
+The two sizes that matter most are given in the table below, as widths in
+um of each device (``cdac_driver`` stack devices, then the M-side
+inverter).
+
+================= ============= ============= ============= =============
+Half              P PMOS, was   P NMOS, was   M PMOS, was   M NMOS, was
+================= ============= ============= ============= =============
+CBOOST B (size 6) 11.44, 12     2.72, 6       6, 6          1.36, 3
+C8 (size 3)       5.72, 6       1.36, 3       3, 3          0.68, 1.5
+C7 (size 1.5)     3.53, 3       0.84, 1.5     1.85, 1.5     0.42, 0.75
+C6 to C0A (1)     3.53, 2       0.84, 1       1.85, 1       0.42, 0.5
+================= ============= ============= ============= =============
+
+A first version widened every PMOS instead (2.2 um per size step in the
+M-side inverter, 4.2 um in the stack) and gave the same codes as the
+version above. It sped up the CBOOST B step to VREFT, which pushed P-side
+CBOOST A to 2.112 V at 1.98 V and raised the largest device voltage at
+ss_cold from 2.097 V to 2.143 V (``signoff sim signoff/annex_dial.toml
+device_voltage --corner ss_cold``, across ``XNPBOOSTA``). Narrowing the NMOS
+keeps every edge to VREFT at its former speed and slows the large edges to
+VREFB.
+
+The match holds for any ``driver_size`` from 1.85 up, because both paths
+scale with it. It is exact at tt only. Per unit width the PMOS has 5.5 times
+the NMOS on-resistance at ss and -40 C and 3.8 times at ff and 85 C
+(single-device operating points at 1.8 V), so the paths differ by up to
+24 % at the extremes.
 
 8.4 Results
 ~~~~~~~~~~~

@@ -266,25 +266,25 @@ unchanged.
 
 The P-side driver (``cdac_driver``) is a clocked inverter between VREFT and
 VREFB. Its PMOS stack is an enable device on ``enb`` at the output and a data
-device on ``d`` at VREFT, and its NMOS stack is the mirror. Each stacked NMOS
-is twice as wide as the output device of the first build, so the series
-resistance is kept, and each stacked PMOS is 4.2 um per size step, so that the
-PMOS stack matches the NMOS stack. While ``drive_en`` is low both stacks are off and the pass
-devices drive the bottom plate. With the enable devices at the output, a data
-device that is off leaves its inner node at the output's level, and the
-enable edge that follows pushes that node towards mid-rail rather than beyond a
-rail.
+device on ``d`` at VREFT, and its NMOS stack is the mirror. Each stacked
+device is twice as wide as the matching device of the M-side inverter, so
+both drivers present the same series resistance. While ``drive_en`` is low
+both stacks are off and the pass devices drive the bottom plate. With the
+enable devices at the output, a data device that is off leaves its inner node
+at the output's level, and the enable edge that follows pushes that node
+towards mid-rail rather than beyond a rail.
 
-The M-side driver is a plain inverter of two kit devices, written into the CDAC
-level by the script, with a 2.2 um PMOS and a 0.5 um NMOS per size step. In
-both drivers the PMOS path has the on-resistance of the NMOS path at tt,
-because the comparator's kickback divides between the top plates by the
-bottom-plate impedances (whole-circuit design notes, section 8). P-side
-CBOOST A samples VIN and then only goes to VREFT, so its driver is one 6 um
-PMOS gated by ``drive_enb``, and P-side C0B is driven by one 0.5 um NMOS
-gated by ``drive_en``. The M-side twins, which only ever sit at one rail,
-reach it through the same device with its gate on the other rail, so that
-both sides present the same impedance during a decision.
+The M-side driver is a plain inverter of two kit devices, written into the
+CDAC level by the script, with a 1 um PMOS per size step and an NMOS of 1/4.4
+of its width, at least 0.42 um. In both drivers the NMOS path then has the
+on-resistance of the PMOS path at tt, because the comparator's kickback
+divides between the top plates by the bottom-plate impedances (whole-circuit
+design notes, section 8). P-side CBOOST A samples VIN and then only goes to
+VREFT, so its driver is one 6 um PMOS gated by ``drive_enb``, and P-side C0B
+is driven by one 0.5 um NMOS gated by ``drive_en``. The M-side twins, which
+only ever sit at one rail, reach it through the same device with its gate on
+the other rail, so that both sides present the same impedance during a
+decision.
 
 3.2 Ports
 ---------
@@ -302,7 +302,7 @@ enb       Low to drive, ``drive_enb`` from a kit ``inv_1``
 VREFT     Source of the PMOS stack (VDD in this product)
 VREFB     Source of the NMOS stack (VSS in this product)
 VDD, VSS  Wells and substrate
-size      Scale of the devices (at least 1), 4.2 um PMOS and 1 um NMOS per step
+size      Scale of the devices (at least 1), NMOS 0.454 um per step and at least 0.84 um, PMOS 4.2 times the NMOS
 ========= ======================================================================
 
 3.3 Results
