@@ -122,7 +122,8 @@ the comparator decided on the floating top plates.
 
 When the comparator clock rises, the input pair draws charge from both top
 plates, and their common mode falls by about 17 mV during one decision at
-tt. Within that time the drivers do not hold the bottom plates, because a
+tt (a record of one ``decision`` run at ``tcode`` = 768 before the change).
+Within that time the drivers do not hold the bottom plates, because a
 driver and its capacitor have a time constant of 0.1 ns to 0.4 ns from C5
 up to CBOOST. Each top plate then moves by the kick divided by a capacitance
 that depends on every bottom-plate driver on its side, and the side with
@@ -177,16 +178,20 @@ M-side halves only         3     +0.590   +0.525       -0.402
 M-side halves only         151   +0.449   +0.404       -0.285
 M-side halves only         701   -0.066   -0.041       +0.089
 M-side halves only         768   -0.152   -0.115       +0.142
-Both changes               3     +0.059   +0.068       +0.002
-Both changes               768   +0.066   +0.075       -0.009
+Halves and wider PMOS      3     +0.059   +0.068       +0.002
+Halves and wider PMOS      768   +0.066   +0.075       -0.009
+Halves and narrower NMOS   3     +0.066   +0.064       +0.004
+Halves and narrower NMOS   768   +0.137   +0.126       -0.055
 ========================== ===== ======== ============ =======
 
 The M-side halves alone moved the thresholds at 701 and 768 by about
 0.44 mV and left a part that follows the code. Over the four states it fits
 +0.097 LSB less 0.0019 LSB for every unit of capacitance that the P side
 holds on PMOS paths beyond the M side (C8 counts 128 units, C0A half a
-unit, the mid-state halves none). With both changes the threshold lies
-within 0.01 mV of the comparator's own offset at both ends of the range.
+unit, the mid-state halves none). With the driver paths matched as well,
+the threshold lies within 0.06 mV (0.07 LSB) of the comparator's own offset
+at both ends of the range. The two ways of matching the paths are
+described in section 8.3.
 
 8.3 Change
 ~~~~~~~~~~
@@ -206,18 +211,18 @@ The changes are in ``scripts/cdac_netlist.py`` and
   below 0.42 um (size below 1.85), it stays at 0.42 um and the PMOS grows
   to 1.85 um.
 
-The two sizes that matter most are given in the table below, as widths in
-um of each device (``cdac_driver`` stack devices, then the M-side
-inverter).
+The widths are given in the table below, in um for each device, with the
+former width in parentheses. The P columns are the devices of the
+``cdac_driver`` stack and the M columns those of the M-side inverter.
 
-================= ============= ============= ============= =============
-Half              P PMOS, was   P NMOS, was   M PMOS, was   M NMOS, was
-================= ============= ============= ============= =============
-CBOOST B (size 6) 11.44, 12     2.72, 6       6, 6          1.36, 3
-C8 (size 3)       5.72, 6       1.36, 3       3, 3          0.68, 1.5
-C7 (size 1.5)     3.53, 3       0.84, 1.5     1.85, 1.5     0.42, 0.75
-C6 to C0A (1)     3.53, 2       0.84, 1       1.85, 1       0.42, 0.5
-================= ============= ============= ============= =============
+================= ============ ============ ============ ============
+Half              P PMOS       P NMOS       M PMOS       M NMOS
+================= ============ ============ ============ ============
+CBOOST B (size 6) 11.44 (12)   2.72 (6)     6 (6)        1.36 (3)
+C8 (size 3)       5.72 (6)     1.36 (3)     3 (3)        0.68 (1.5)
+C7 (size 1.5)     3.53 (3)     0.84 (1.5)   1.85 (1.5)   0.42 (0.75)
+C6 to C0A (1)     3.53 (2)     0.84 (1)     1.85 (1)     0.42 (0.5)
+================= ============ ============ ============ ============
 
 A first version widened every PMOS instead (2.2 um per size step in the
 M-side inverter, 4.2 um in the stack) and gave the same codes as the
@@ -245,15 +250,17 @@ extracted comparator, model fitted at the same corner).
 Corner     Transistor codes (ideal codes   model_diff_lsb Conversion time, ns
            3 150 300 511 512 700 870 1020) worst
 ========== =============================== ============== =====================
-tt         3 150 300 511 512 700 870 1020  0              145.9 to 147.2
-ss_cold    3 150 300 511 512 700 870 1020  0              224.7 to 229.9
+tt         3 150 300 511 512 700 870 1020  0              145.9 to 147.0
+ss_cold    3 150 300 511 512 700 870 1020  0              224.8 to 229.7
 ff_hot     3 150 300 511 512 700 870 1020  0              119.7 to 120.0
 ========== =============================== ============== =====================
 
-With TCODE = 0x300 the nominal circuit read +0.078 LSB in test mode after the
-change, against -0.578 LSB before, and its direct offset was +0.078 LSB
-(0.069 mV) in both runs (``signoff sim signoff/annex_dial.toml testmode
---corner tt --samples 0 --at tcode=768``, 1/32 LSB steps).
+With TCODE = 0x300 the nominal circuit read +0.141 LSB in test mode after the
+change, against -0.578 LSB before. The direct offset of the same run was
++0.141 LSB (0.124 mV), and +0.078 LSB (0.069 mV) before (``signoff sim
+signoff/annex_dial.toml testmode --corner tt --samples 0 --at tcode=768``,
+1/32 LSB steps). The first version of the match read +0.078 LSB in both
+searches.
 
 The change did not move the other whole-circuit rows. A convert run at
 ss_cold with VIN = VDD gave a conversion time of 228.9 ns, a common-mode
@@ -261,9 +268,15 @@ deviation of 0.1262 VDD, ten clocks and at least 12.5 ns of settling before
 each clock, and one at tt with VIN = VDD/2 drew 0.206 mW with at least 5.8 ns
 of settling (``signoff sim ... convert`` at ``vin_frac`` = 1.0 and 0.5). That
 input lies exactly on the transition into code 512 and converted as 511,
-which the comparator's own offset of +0.078 LSB explains. One whole-circuit
-conversion at ss_cold took 44 CPU-s to 54 CPU-s in the ramp runs above, two
+which a comparator offset of +0.14 LSB explains. One whole-circuit
+conversion at ss_cold took 46 CPU-s to 49 CPU-s in the ramp runs above, two
 runs side by side.
+
+The largest device voltage at ss_cold and 1.98 V is 2.105 V after the
+change (across ``XNPC1A``, the P-side C1A pass NMOS) against 2.097 V before
+(across ``XDLMC2A``), from ``signoff sim signoff/annex_dial.toml
+device_voltage --corner ss_cold``. The other corners of that row were not
+run.
 
 9 Simulation time after the CDAC change
 ---------------------------------------

@@ -257,15 +257,17 @@ other runs.
 Corner     Transistor codes (ideal codes   model_diff_lsb Conversion time,   CPU-s per run
            3 150 300 511 512 700 870 1020) worst          transistor, model  (circuit, fit)
 ========== =============================== ============== ================== ===============
-tt         3 150 300 511 512 700 870 1020  0              145.9-147.2,       44-54, 16-18
+tt         3 150 300 511 512 700 870 1020  0              145.9-147.0,       48-53, 16-18
                                                           144.9-145.4
-ss_cold    3 150 300 511 512 700 870 1020  0              224.7-229.9,       44-54, 15-17
+ss_cold    3 150 300 511 512 700 870 1020  0              224.8-229.7,       46-49, 15-17
                                                           227.0-228.0
-ff_hot     3 150 300 511 512 700 870 1020  0              119.7-120.0,       52-75, 16-21
+ff_hot     3 150 300 511 512 700 870 1020  0              119.7-120.0,       48-62, 15-19
                                                           112.6-113.0
 ========== =============================== ============== ================== ===============
 
 The transistors and the model gave the ideal code at every input and corner.
+The first version of the driver match (wider PMOS, whole-circuit design
+notes, section 8.3) gave the same codes at every corner.
 Before the drivers were matched, the transistors converted codes 700, 870
 and 1020 one code high at tt, and codes 512, 700, 870 and 1020 one code high
 at ff_hot (section 7). The model's conversion time follows the transistors
@@ -327,29 +329,30 @@ runs of section 5).
 ======= ===== ============ ============== ========== ===========
 Corner  tcode threshold_mv offset_high_mv Shift, mV  Shift, LSB
 ======= ===== ============ ============== ========== ===========
-tt      3     +0.068       +0.070         -0.002     -0.00
-tt      768   +0.075       +0.070         +0.005     +0.01
-ss_cold 3     +0.119       +0.070         +0.049     +0.06
-ss_cold 768   +0.018       +0.070         -0.052     -0.07
-ff_hot  3     -0.019       +0.117         -0.136     -0.14
-ff_hot  768   +0.145       +0.117         +0.028     +0.03
+tt      3     +0.064       +0.070         -0.006     -0.01
+tt      768   +0.126       +0.070         +0.056     +0.06
+ss_cold 3     +0.141       +0.070         +0.071     +0.09
+ss_cold 768   +0.047       +0.070         -0.023     -0.03
+ff_hot  3     -0.004       +0.117         -0.121     -0.13
+ff_hot  768   +0.209       +0.117         +0.092     +0.10
 ======= ===== ============ ============== ========== ===========
 
-A positive shift is a late decision. At tt the threshold lies within 0.01 LSB
-of the offset. At ss_cold and ff_hot a shift of up to 0.14 LSB remains, with
-opposite signs at the two ends of the range, because the PMOS and NMOS paths
-of the drivers are matched at tt only (whole-circuit design notes,
-section 8.3). The ramp converted every input exactly at all three corners on
-both the transistors and the model (section 5).
+A positive shift is a late decision. Before the change the shift at tt was
+-0.59 mV at 768, about two thirds of an LSB. After it a shift of up to
+0.13 LSB remains, with opposite signs at the two ends of the range, because
+the PMOS and NMOS paths of the drivers are matched at tt only
+(whole-circuit design notes, section 8.3). Why 0.06 LSB remains at tt with
+768 was not examined. The ramp converted every input exactly at all three
+corners on both the transistors and the model (section 5).
 
 The model takes no term for this shift. It follows the state of the array,
 so a fit would need at least two bisections of the decision testbench in
 every fit. Each bisection runs eight transients at a 0.1 ns step, and one
 such transient took 24 CPU-s at tt (a scratch copy of the deck), against
-15 CPU-s to 21 CPU-s for a whole fit now. At tt the term would be zero. The ``kickback_high_mv`` figure of ``fit_cdac``, which
-``make model`` records among the derived figures, read +0.021 mV at tt after
-the change, against +0.45 mV before (``signoff sim signoff/annex_dial.toml
-model_fit --corner tt``).
+15 CPU-s to 21 CPU-s for a whole fit now. The ``kickback_high_mv`` figure of
+``fit_cdac``, which ``make model`` records among the derived figures, read
+-0.020 mV at tt after the change, against +0.45 mV before (``signoff sim
+signoff/annex_dial.toml model_fit --corner tt``).
 
 
 8 Not covered

@@ -314,16 +314,15 @@ PMOS, a lumped 256 units of C7 to C0B on a driver held at VREFB, and Cx of 1024
 units to VSS. The settling time runs from the driver input edge to the top
 plate staying within 0.25 of a comparator LSB (VDD/8192) of its final value,
 and the worse direction is printed. The figures below come from the schematic
-with the PMOS stack at 4.2 um per size step (``signoff sim
-signoff/annex_dial.toml cdac_driver --corner tt,ss_cold,ff_hot``). At 2 um
-per step they were 2.74 ns, 4.85 ns and 1.76 ns, with 6.4 mV, 10.2 mV and
-3.5 mV of overshoot.
+with the matched driver paths (``signoff sim signoff/annex_dial.toml
+cdac_driver --corner tt,ss_cold,ff_hot``). Before the match they were
+2.74 ns, 4.85 ns and 1.76 ns, with 6.4 mV, 10.2 mV and 3.5 mV of overshoot.
 
 ============ ======= ======= ======= ========
 Figure       tt      ss_cold ff_hot  Budget
 ============ ======= ======= ======= ========
-settle_ns    2.42    4.06    1.56    13
-overshoot_mv 5.5     9.3     6.2     none
+settle_ns    2.88    5.04    2.19    13
+overshoot_mv 0.0     0.2     0.0     none
 ============ ======= ======= ======= ========
 
 4 Phases in the analog core
