@@ -9,8 +9,9 @@ annex-dial decision threshold of the analog core held at one code
 .options method=trap
 
 .param tcode    = 768
-* Largest time step. At 1 ns the trip at TCODE = 768 lay beyond +1 LSB,
-* while 0.1 ns gave -0.63 LSB, near the test-mode reading of the same state.
+* Largest time step. Before the drivers were matched, 1 ns put the trip at
+* TCODE = 768 beyond +1 LSB, while 0.1 ns gave -0.63 LSB, near the test-mode
+* reading of the same state.
 .param max_step = 0.1n
 .csparam max_step = {max_step}
 .csparam supply   = {vdd}
@@ -109,8 +110,10 @@ XCORE vin vreft vrefb vdd vss ibias vcmt
 * VDACM - VDACP 0.2 ns before the clock is read on every run, and the two
 * runs that bracket the trip give the residue at which the comparator turns
 * over on these plates. The first two runs, half an LSB apart, give the LSB
-* at the comparator inputs. The kick is the mean change of the residue from the
-* clock edge until the latch nodes fall to VDD/2, as the model fit reads it.
+* at the comparator inputs. The kick is the mean change of the residue from
+* the clock edge until the latch nodes fall to VDD/2, as the model fit reads
+* it. A failed measurement keeps its previous value, so each one starts from
+* a value that the checks below reject.
 .control
 save v(vin) v(dec) v(xcore.clk) v(xcore.vdacp) v(xcore.vdacm) v(xcore.xcmp.latchp) v(xcore.xcmp.latchn)
 let lsb = supply / 1024
@@ -129,11 +132,17 @@ let seen_high = 0
 let residue_first = 0
 let residue_second = 0
 let level_second = transition
+let broken = 0
 
 while index lt steps
   let level = (low + high) / 2
   alter vin dc = $&level
   tran $&max_step $&stop_time
+  let clock_at = -1
+  let resolved_at = -1
+  let residue = 1e3
+  let during = 1e3
+  let decision = -1
   let across = v(xcore.vdacm) - v(xcore.vdacp)
   let latch = (v(xcore.xcmp.latchp) + v(xcore.xcmp.latchn)) / 2
   meas tran clock_at when v(xcore.clk)=$&half rise=1
@@ -143,6 +152,9 @@ while index lt steps
   meas tran during avg across from=$&clock_at to=$&resolved_at
   let read_at = resolved_at + 2e-9
   meas tran decision find v(dec) at=$&read_at
+  if (clock_at lt 0) or (resolved_at le clock_at) or (abs(residue) gt 0.1) or (abs(during) gt 0.1) or (decision lt -0.5)
+    let broken = 1
+  end
   if index eq 0
     let residue_first = residue
   end
@@ -166,7 +178,7 @@ while index lt steps
 end
 
 * A search that never saw both decisions did not bracket the trip
-if seen_low and seen_high
+if seen_low and seen_high and (broken eq 0)
   let trip_lsb = ((low + high) / 2 - transition) / lsb
   let comparator_lsb_mv = 1000 * (residue_second - residue_first) / ((level_second - transition) / lsb)
   let threshold_mv = 500 * (residue_low + residue_high)
