@@ -433,3 +433,86 @@ the change was kept.
      - None needed in the circuit. The conversion is 220.5 ns at ss_cold with
        the flow's delays, against 350 ns.
      - conversion_time
+
+6 Review of the model, flow and drawn comparator landings
+=========================================================
+
+The landings that closed the corners, drew the comparator and added the
+model, the linearity records and the flow were reviewed by running CI once
+in a fresh clone, by rereading the circuits, the model and the datasheet,
+and by conversions at code centres on the transistors and on the model
+fitted to the same mismatch sample. Every locked row was met. The findings
+below were answered in the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - With the boost up, the transistors decided about half an LSB early.
+       At tt the centres of codes 700, 870 and 1020 converted one code high
+       (code 512 as well at ff_hot), and the test-mode transition at
+       TCODE = 0x300 read 0.58 LSB low without mismatch. The model has no
+       such term, so model_agreement held with no margin and the model's
+       DNL at code 512 missed a step that the transistors carry.
+     - major
+     - The comparator's kickback divided between the floating top plates by
+       their bottom-plate impedances. M-side CBOOST A and C0B were tied to
+       their rails while their P twins sit behind a driver device, and each
+       driver's PMOS path had 2.2 times the resistance of its NMOS path.
+       Both halves now reach their rail through a device like the P twin's,
+       and every driver's NMOS is narrowed until its path matches the PMOS
+       path. The remaining shift is within 0.13 LSB at every corner at
+       codes 3 and 768, so the model gets no term for it.
+     - ramp at every corner (every code exact, model_diff_lsb 0);
+       ``decision`` testbench and testmode at TCODE = 0x300, outside CI
+       (whole-circuit design notes, section 8)
+   * - 31
+     - The fit drew its mismatch in its own block decks, so its sample k was
+       another instance than the whole circuit's sample k. At tt the fit
+       gave the comparator +1.52 mV on sample 1 where the whole circuit's
+       direct search read -0.65 mV, and the model's codes lay 3 LSB below
+       the transistors' at four code centres.
+     - major
+     - The comparator offsets and the capacitors are read from a deck that
+       expands the analog core as the whole-circuit testbenches do, and the
+       fit stops if the two expansions differ. The other fit decks run with
+       mismatch off. The fit's offset and the testmode testbench's direct
+       offset now agree within 0.06 mV on samples 1 and 2 at tt.
+     - model_agreement_mismatch (the project's own row, two samples at tt,
+       four code centres); real-number model notes, section 4
+   * - 32
+     - DEC led VALID by only 0.143 ns at ff_hot, and the flow's fast-corner
+       setup slack of 0.105 ns rested on a lead of 0.14 ns in the
+       constraints. Comparator mismatch or routing skew could take it away,
+       and a late DEC flips a bit.
+     - major
+     - VALID passes a kit delay cell in adc_core that DEC does not pass. The
+       least lead is 0.427 ns at ff_hot and 1.03 ns at ss_cold, and the
+       constraints take 0.42 ns and 1.03 ns. The conversion at ss_cold and
+       VIN = VDD takes 239.4 ns instead of 228.9 ns.
+     - dec_lead (the project's own row, at least 0.3 ns at every corner);
+       flow_setup_fast and flow_setup_slow
+   * - 33
+     - device_voltage was recorded as out of reach although the lever named
+       in its own note, slower C8 and CBOOST drivers or stronger held ones,
+       had not been tried.
+     - minor
+     - Tried as a fourth attempt at three sets of sizes. Weaker drivers push
+       the held halves of the same capacitors further past VREFT, stronger
+       ones do the reverse, and the worst event at ss_cold is not the MSB
+       step at all. No size lowered the figure, so the sizes stayed.
+     - device_voltage at every corner; fourth attempt record
+   * - 34
+     - CI took 51 minutes on 8 cores against an aim of 30, because the
+       sign-off ran two testbenches at a time for a two-core machine, while
+       CI runs on the machine that submits.
+     - minor
+     - The sign-off runs as many testbenches at a time as the machine has
+       cores.
+     - wall and CPU time of .ci/run, given in the README

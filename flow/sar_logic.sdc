@@ -9,17 +9,17 @@ current_design sar_logic
 # ----------------------------------------------------------------------------
 
 # VALID has no fixed period. It gets the shortest decision cycle of the
-# whole-circuit conversions, and DEC leads it by the comparator's lag plus the
-# delay cell on VALID in the analog core (logic flow notes, section 1). Both
-# shrink at the fast corner, and the flow, which holds both corners at once,
-# takes the fast figures.
+# whole-circuit conversions at each corner (logic flow notes, section 1), and
+# the flow, which holds both corners at once, takes the fast figure. DEC is
+# given only the 0.3 ns lead that the dec_lead row holds at every corner,
+# although the delay cell on VALID gives 0.43 ns at ff_hot and 1.03 ns at
+# ss_cold.
 set ex_clk_period 500.0
+set dec_lead      0.3
 if {[info exists ::env(TIMING_CORNER)] && $::env(TIMING_CORNER) in {slow typical}} {
   set valid_period 19.0
-  set dec_lead     1.03
 } else {
   set valid_period 8.0
-  set dec_lead     0.42
 }
 
 create_clock -name EX_CLK -period $ex_clk_period [get_ports ex_clk]

@@ -37,10 +37,12 @@ DEC held after VALID, least                     19.97 ns   10.46 ns
 
 The ff_hot runs carry the slow corner's logic delays, so the real cycle at
 the fast corner is shorter by about twice the difference in the request
-delay (1.69 ns slow, 0.53 ns fast), near 8.6 ns. The constraints use
-19.0 ns and a lead of 1.03 ns at the slow corner, and 8.0 ns and 0.42 ns at
-the fast corner. The flow holds both corners at once, and takes the fast
-figures.
+delay (1.69 ns slow, 0.53 ns fast), near 8.6 ns. The constraints use a
+period of 19.0 ns at the slow corner and 8.0 ns at the fast corner, and the
+flow, which holds both corners at once, takes the fast one. DEC is given a
+lead of 0.3 ns at both corners, the least that the dec_lead row holds, and
+not the 1.03 ns and 0.43 ns measured, so that a conversion that passes the
+row cannot miss the logic's setup.
 
 2 Constraints
 -------------
@@ -72,7 +74,7 @@ below lists the settings.
 =========================== =====================================================================
 Port                        Setting
 =========================== =====================================================================
-DEC, VALID                  driven by buf_1, DEC settles 1.03 ns (slow) or 0.42 ns (fast) before VALID, holds 7.2 ns
+DEC, VALID                  driven by buf_1, DEC settles 0.3 ns before VALID at both corners, holds 7.2 ns
 EX_CLK, RST_N, TM, TCODE    driven by buf_2, RST_N, TM and TCODE change 250 ns from a sampling edge
 SAMPLE                      buf_2 input and 5 fF of wiring
 CLKC_REQ                    and2_2 input and 5 fF
@@ -120,17 +122,17 @@ routed design with its extracted parasitics and one corner loaded at a time.
 =============================== ============ ===========================================
 Figure                          Value        Note
 =============================== ============ ===========================================
-Setup slack, slow               0.430 ns     SEEN_TOGGLE register to DN[0]
-Hold slack, slow                0.929 ns
-Setup slack, fast               0.358 ns     DEC to BITS[4]
+Setup slack, slow               0.052 ns     DEC to TDEC                  
+Hold slack, slow                0.930 ns
+Setup slack, fast               0.265 ns     DEC to BITS[4]
 Hold slack, fast                0.295 ns
 Derate read back                5.00 %       worst setup and hold paths, with and without
 Route violations                0            detailed-route DRC 0, antenna nets 0
-Design area                     3438 um2
-Cells                           324          without fill and tap cells
-Logic power, tt                 77.6 uW      activity below
-Logic delay, slow               5.570 ns     slowest capacitor control
-Request delay, slow             1.692 ns     VALID pin to CLKC_REQ
+Design area                     3435 um2
+Cells                           323          without fill and tap cells
+Logic power, tt                 78.0 uW      activity below
+Logic delay, slow               5.623 ns     slowest capacitor control
+Request delay, slow             1.728 ns     VALID pin to CLKC_REQ
 =============================== ============ ===========================================
 
 The derate is read back by timing the worst setup and hold paths of each
@@ -145,8 +147,12 @@ every output but CLKC_REQ the rest of the slowest delay as well, at every
 corner. The capacitors therefore switch 3.9 ns after the request falls, as
 in the routed logic at the slow corner.
 
-The worst setup path at the fast corner is still the DEC input. With the
-comparator's own lead of 0.14 ns in the constraints, the run before this one
+The worst setup path at both corners is the DEC input. With the measured
+leads in the constraints (1.03 ns slow, 0.42 ns fast), the run before this one
+gave 0.430 ns of setup slack at the slow corner (SEEN_TOGGLE register to
+DN[0]), 0.358 ns at the fast corner (DEC to BITS[4]), 0.929 ns and 0.295 ns
+of hold slack, 3438 um2, 324 cells, 77.6 uW, 5.570 ns and 1.692 ns. With the
+comparator's own lead of 0.14 ns in the constraints, the run before that
 gave 0.110 ns of setup slack at the slow corner (DEC to the TDEC register),
 0.105 ns at the fast corner (DEC to BITS[8]), 0.931 ns and 0.299 ns of hold
 slack, 3482 um2, 325 cells, 79.2 uW, 5.612 ns and 1.750 ns.
@@ -157,7 +163,7 @@ of pin drive and clock tree, the end toggle and the busy decode), 0.987 ns of
 hold slack there, 0.292 ns and 0.311 ns at the fast corner, no route
 violation, 3955 um2, 372 cells and 79.4 uW.
 
-One run of ``make flow`` with these constraints took 159.8 s of CPU time,
+One run of ``make flow`` with the measured leads took 159.8 s of CPU time,
 user plus system, and 2 min 9 s of wall time on two threads
 (``/usr/bin/time -v make flow``).
 
@@ -193,7 +199,7 @@ ff_hot   0.143 ns     0.427 ns     120.0 ns        125.3 ns
 
 VALID passes the cell on both edges, and the handshake waits for each, so
 every decision grows by about twice the cell's delay. With the delays of the
-flow run in section 4 (1.692 ns and 5.570 ns), the conversion_time row at
+flow run with the measured leads (1.692 ns and 5.570 ns), the conversion_time row at
 ss_cold and VIN = VDD reads 239.4 ns against the specification's 350 ns, and
 the lead there is 1.081 ns (``signoff sim signoff/annex_dial.toml convert
 --corner ss_cold --at vin_frac=1.0``).
