@@ -183,9 +183,11 @@ if seen_low and seen_high and (broken eq 0)
   let comparator_lsb_mv = 1000 * (residue_second - residue_first) / ((level_second - transition) / lsb)
   let threshold_mv = 500 * (residue_low + residue_high)
   let kick_mv = 500 * (kick_low + kick_high)
-  print trip_lsb threshold_mv comparator_lsb_mv kick_mv
+  let trip_error_lsb = abs(trip_lsb)
+  print trip_lsb trip_error_lsb threshold_mv comparator_lsb_mv kick_mv
 else
   echo "trip_lsb = failed"
+  echo "trip_error_lsb = failed"
   echo "threshold_mv = failed"
 end
 quit
