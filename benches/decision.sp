@@ -14,6 +14,11 @@ annex-dial decision threshold of the analog core held at one code
 * reading of the same state.
 .param max_step = 0.1n
 .csparam max_step = {max_step}
+
+* Bisection runs over two LSB. Five give 1/16 LSB, enough for the
+* decision_shift row, and eight the 1/128 LSB of the figures in the notes.
+.param steps    = 8
+.csparam steps  = {steps}
 .csparam supply   = {vdd}
 .csparam tcode    = {tcode}
 
@@ -121,7 +126,6 @@ let half = supply / 2
 let transition = tcode * lsb
 let low = transition - lsb
 let high = transition + lsb
-let steps = 8
 let index = 0
 let residue_low = 0
 let residue_high = 0
