@@ -33,17 +33,8 @@ UNIT_FF_TT         = 2.65
 PASS_WIDTH         = 0.5
 PULL_RATIO         = 4.4
 PUSH_MIN           = 0.42
-GATE_LENGTH        = 0.15
 GATE_WIRE_FF       = 50.0
 ONB_WIRE_FF        = 60.0
-
-# NMOS lengths below the width floor: driver size, M inverter, cdac_driver stack.
-# Each matches the single-device on-resistance of its PMOS at tt and 1.8 V,
-# because a PMOS widened to meet the 0.42 um NMOS had raised the device voltage.
-FLOOR_LENGTHS = {
-    1.0: (0.305, 0.30),
-    1.5: (0.15,  0.175),
-}
 
 BITS = [f"{bit}" for bit in range(8, -1, -1)]
 
@@ -51,9 +42,9 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
-def device(name, drain, gate, source, bulk, model, width, length=GATE_LENGTH):
-    """One kit MOS line with its junctions."""
-    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} "
+def device(name, drain, gate, source, bulk, model, width):
+    """One kit MOS line at l = 0.15 um with its junctions."""
+    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l=0.15 "
             f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
 
 
@@ -112,24 +103,14 @@ def side_lines(side):
             else:
                 cell = {"buf": "buf_1", "inv": "inv_1", "nor": "nor2_1"}[kind]
             lines.append(f"XB{tag} {source} VSS VSS VDD VDD {control} sky130_fd_sc_hd__{cell}")
-            below_floor = driver_size / PULL_RATIO < PUSH_MIN
-            if below_floor and driver_size not in FLOOR_LENGTHS:
-                raise SystemExit(f"cdac_netlist.py: no NMOS length for driver size {driver_size:g}")
-            inverter_length, stack_length = FLOOR_LENGTHS.get(driver_size, (GATE_LENGTH, GATE_LENGTH))
             if side == "p":
-                length = f" lpush={stack_length:g}" if below_floor else ""
-                lines.append(f"XD{tag} {node} {control} drive_en drive_enb VREFT VREFB VDD VSS cdac_driver size={driver_size:g}{length}")
+                lines.append(f"XD{tag} {node} {control} drive_en drive_enb VREFT VREFB VDD VSS cdac_driver size={driver_size:g}")
             else:
                 # The PMOS has 4.4 times the on-resistance of an NMOS of equal
                 # width at tt, so the NMOS is narrowed until the two paths match.
-                # Below the floor the NMOS is lengthened instead.
-                pull = 1.0 * driver_size
-                push = max(pull / PULL_RATIO, PUSH_MIN)
+                pull = max(1.0 * driver_size, PULL_RATIO * PUSH_MIN)
                 lines.append(device(f"XDU{tag}", node, control, "VREFT", "VDD", PFET, round(pull, 2)))
-                pull_down = device(f"XDL{tag}", node, control, "VREFB", "VSS", NFET, round(push, 2), inverter_length)
-                if below_floor:
-                    pull_down += " ; minimum width, length matches the PMOS at tt"
-                lines.append(pull_down)
+                lines.append(device(f"XDL{tag}", node, control, "VREFB", "VSS", NFET, round(pull / PULL_RATIO, 2)))
         lines.append("")
     return lines
 
