@@ -233,6 +233,74 @@ device_voltage --corner ss_cold``, across ``XNPBOOSTA``). Narrowing the NMOS
 keeps every edge to VREFT at its former speed and slows the large edges to
 VREFB.
 
+Below the floor, the widened PMOS raised the largest device voltage at
+ss_cold from 2.097 V to 2.105 V (section 8.4). A second floor rule was
+tried that keeps the former PMOS widths (1 um per size step in the M
+inverter, 2 um in the stack) and lengthens the NMOS until the paths match
+at tt instead. The lengths came from single-device operating points at tt
+and 1.8 V with 10 mV across the device, the method that gives 3.62 kOhm for
+a 1 um PMOS and 0.82 kOhm for a 1 um NMOS. The table below gives both paths
+of each driver below the floor, with a stack measured as two devices in
+series. Sizes are width/length in um.
+
+============================================ ========== ========== =========
+Driver and devices                           PMOS path  NMOS path  NMOS/PMOS
+============================================ ========== ========== =========
+M inverter, size 1, 1 and 0.42/0.305         3.621 kOhm 3.611 kOhm 0.997
+M inverter, size 1.5, 1.5 and 0.42/0.15      2.342 kOhm 2.324 kOhm 0.992
+``cdac_driver``, size 1, 2 and 0.84/0.3      3.466 kOhm 3.444 kOhm 0.994
+``cdac_driver``, size 1.5, 3 and 0.84/0.175  2.285 kOhm 2.289 kOhm 1.002
+M inverter, size 1 and 1.5, 1.85 and 0.42    1.880 kOhm 2.324 kOhm 1.236
+============================================ ========== ========== =========
+
+The last row is the widened PMOS that is kept. A narrow NMOS has more
+resistance per width than the ratio of 4.4 assumes, so by this measure the
+kept M inverters below the floor have an NMOS path 24 % above the PMOS
+path at tt, and those of C8 and CBOOST B 17 % and 8 % (1.336 kOhm against
+1.143 kOhm, 0.589 kOhm against 0.547 kOhm).
+
+The table below compares the two rules on the schematic with the extracted
+comparator, without mismatch. The device voltages come from ``signoff sim
+signoff/annex_dial.toml device_voltage --corner CORNER`` at 1.98 V, the
+thresholds from the ``decision`` runs of section 8.2 at ``tcode`` = 3 and
+768, the codes from ``ramp --corner tt -j 2``, the settling from
+``cdac_driver --corner ss_cold`` and the conversion from ``convert --corner
+ss_cold --at vin_frac=1.0``. The kept rule's device voltages at tt and
+ff_hot were run on a copy of the project, and its other figures are those
+of sections 8.2 and 8.4 and of the note on the sampling switches, section
+3.3.
+
+=============================== ======== ============== ============
+Figure                          Corner   Widened PMOS   Longer NMOS
+                                         (kept)         (tried)
+=============================== ======== ============== ============
+Largest device voltage, V       tt       2.116          2.120
+Largest device voltage, V       ss_cold  2.105          2.094
+Largest device voltage, V       ff_hot   2.109          2.140
+``threshold_mv``, tcode 3       tt       +0.064         +0.096
+``trip_lsb``, tcode 3           tt       +0.066         +0.105
+``threshold_mv``, tcode 768     tt       +0.126         +0.125
+``trip_lsb``, tcode 768         tt       +0.137         +0.137
+Ramp codes, eight inputs        tt       exact          exact
+``model_diff_lsb``, worst       tt       0              0
+Ramp conversion time, ns        tt       145.9 to 147.0 151.6 to 152.9
+``settle_ns``, ``cdac_driver``  ss_cold  5.04           5.04
+Conversion time, VIN = VDD, ns  ss_cold  228.9          239.5
+Least settling before a clock   ss_cold  12.5 ns        12.95 ns
+=============================== ======== ============== ============
+
+The largest device voltage of the kept rule is across ``XNPC1A`` (the
+P-side C1A pass NMOS) at tt, ss_cold and ff_hot. With the longer NMOS,
+ss_cold moved to the kick NMOS of the shared bootstrap, and tt and ff_hot
+moved to ``XPPC1B`` (the P-side C1B pass PMOS) as tracking starts after
+the step from 0 to VDD. The longer NMOS lowered ss_cold by 11 mV but
+raised the worst corner of the row from 2.116 V to 2.140 V, and it slowed
+the conversion by about 6 ns at tt and 11 ns at ss_cold, so it was not
+kept. The threshold at ``tcode`` = 3 moved 0.03 mV towards that at 768. The
+``cdac_driver`` testbench holds only drivers of size 3 and 6, so its figure
+cannot change. The ramp's four mismatch inputs (two samples each) all gave
+``model_diff_lsb`` = 0 with the longer NMOS.
+
 The match holds for any ``driver_size`` from 1.85 up, because both paths
 scale with it. It is exact at tt only. Per unit width the PMOS has 5.5 times
 the NMOS on-resistance at ss and -40 C and 3.8 times at ff and 85 C
@@ -275,8 +343,8 @@ runs side by side.
 The largest device voltage at ss_cold and 1.98 V is 2.105 V after the
 change (across ``XNPC1A``, the P-side C1A pass NMOS) against 2.097 V before
 (across ``XDLMC2A``), from ``signoff sim signoff/annex_dial.toml
-device_voltage --corner ss_cold``. The other corners of that row were not
-run.
+device_voltage --corner ss_cold``. The other corners are given in section
+8.3.
 
 9 Simulation time after the CDAC change
 ---------------------------------------
