@@ -265,8 +265,8 @@ signoff/annex_dial.toml device_voltage --corner CORNER`` at 1.98 V, the
 thresholds from the ``decision`` runs of section 8.2 at ``tcode`` = 3 and
 768, the codes from ``ramp --corner tt -j 2``, the settling from
 ``cdac_driver --corner ss_cold`` and the conversion from ``convert --corner
-ss_cold --at vin_frac=1.0``. The kept rule's device voltages at tt and
-ff_hot were run on a copy of the project, and its other figures are those
+ss_cold --at vin_frac=1.0``. The kept rule's device voltages were run at
+all three corners on a copy of the project, and its other figures are those
 of sections 8.2 and 8.4 and of the note on the sampling switches, section
 3.3.
 
