@@ -63,6 +63,18 @@ def compose(deck, header, netlist, local=(), overrides=None):
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, *extra, ".end"]) + "\n"
 
 
+def mismatch_drawn(header):
+    """Whether the corner's header switches the kit's mismatch on."""
+    try:
+        text = Path(header).read_text()
+    except OSError:
+        raise FitError(f"can't read the header {header}") from None
+    values = re.findall(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(values) != 1 or values[0] not in ("0", "1"):
+        raise FitError(f"{header} must set MC_MM_SWITCH to 0 or 1 once, not {values or 'never'}")
+    return values[0] == "1"
+
+
 def instances(path):
     """Top-level subcircuit instances of a deck in the order in which they
     expand, includes written out."""
@@ -239,11 +251,11 @@ def check_counts(capacitors, bench):
         raise FitError(f"{bench} printed capacitors that do not follow their unit counts: " + ", ".join(strays))
 
 
-def capacitor_parameters(capacitors, nominal, figures, vdd):
+def capacitor_parameters(capacitors, nominal, figures, vdd, bench="fit_core"):
     """Capacitors of the run's instance, and the parasitic of each top plate
     from the step under CBOOST B of the nominal array, which fit_cdac prints
     with mismatch switched off."""
-    check_counts(capacitors, "fit_core")
+    check_counts(capacitors, bench)
     check_counts(nominal, "fit_cdac")
     step_p, step_m = need(figures, ["step_p_boost_v", "step_m_boost_v"], "fit_cdac")
     parameters = {}
@@ -283,12 +295,21 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
     # the analog core as the whole-circuit testbenches do, because ngspice
     # draws mismatch in netlist order and any other deck holds another
     # instance of the same seed. The other decks run with mismatch switched
-    # off (model notes, section 4).
-    check_expansion(ROOT / "benches/fit_core.sp", [ROOT / "benches/ramp.sp", ROOT / "benches/testmode.sp"])
-    figures, capacitors, cpu["fit_core"] = run_deck(
-        "fit_core", compose(ROOT / "benches/fit_core.sp", header, netlist), work)
-    mid, high = need(figures, ["offset_mv", "offset_high_mv"], "fit_core")
-    take({"offset_mid_mv": mid, "offset_high_mv": high}, "fit_core")
+    # off (model notes, section 4). Without mismatch every deck holds the
+    # same circuit, so the comparator testbench and fit_cdac give both at a
+    # tenth of fit_core's cost.
+    if mismatch_drawn(header):
+        check_expansion(ROOT / "benches/fit_core.sp", [ROOT / "benches/ramp.sp", ROOT / "benches/testmode.sp"])
+        figures, capacitors, cpu["fit_core"] = run_deck(
+            "fit_core", compose(ROOT / "benches/fit_core.sp", header, netlist), work)
+        offset_bench = "fit_core"
+    else:
+        figures, capacitors, cpu["comparator_offset"] = run_deck(
+            "comparator_offset", compose(ROOT / "benches/comparator_offset.sp", header, netlist,
+                                         overrides={"steps": 9}), work)
+        offset_bench = "comparator_offset"
+    mid, high = need(figures, ["offset_mv", "offset_high_mv"], offset_bench)
+    take({"offset_mid_mv": mid, "offset_high_mv": high}, offset_bench)
 
     # Decision times and noise. Half an LSB lies inside the offset spread of
     # a sample, so both are taken on a comparator without mismatch.
@@ -310,8 +331,12 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
     figures, nominal, cpu["fit_cdac"] = run_deck(
         "fit_cdac", compose(ROOT / "benches/fit_cdac.sp", header, netlist,
                             overrides=NO_MISMATCH | ({"max_step": "0.1n"} if kickback else {})), work)
-    capacitor_values, totals = capacitor_parameters(capacitors, nominal, figures, vdd)
-    take({name: value for name, value in capacitor_values.items() if "parasitic" not in name}, "fit_core")
+    if offset_bench == "comparator_offset":
+        capacitors, capacitor_bench = nominal, "fit_cdac"
+    else:
+        capacitor_bench = "fit_core"
+    capacitor_values, totals = capacitor_parameters(capacitors, nominal, figures, vdd, capacitor_bench)
+    take({name: value for name, value in capacitor_values.items() if "parasitic" not in name}, capacitor_bench)
     take({name: value for name, value in capacitor_values.items() if "parasitic" in name}, "fit_cdac")
     taus = need(figures, [f"track_tau_ns_{point}" for point in ("05", "25", "50", "75", "95")], "fit_cdac")
     if min(taus) <= 0:

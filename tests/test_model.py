@@ -250,6 +250,21 @@ class FitTest(unittest.TestCase):
             with self.assertRaises(FileNotFoundError):
                 model_fit.instances(Path(folder) / "missing.sp")
 
+    def test_mismatch_switch_of_the_header(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text("* tt sample 1\n.param MC_MM_SWITCH=1\n.lib x tt\n")
+            self.assertTrue(model_fit.mismatch_drawn(header))
+            header.write_text("* tt\n.param mc_mm_switch = 0\n")
+            self.assertFalse(model_fit.mismatch_drawn(header))
+            for text in ("* no switch\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n",
+                         ".param MC_MM_SWITCH=yes\n"):
+                header.write_text(text)
+                with self.assertRaises(model_fit.FitError):
+                    model_fit.mismatch_drawn(header)
+            with self.assertRaises(model_fit.FitError):
+                model_fit.mismatch_drawn(Path(folder) / "missing.spice")
+
     def test_adc_timing_drops_dac_and_buffer(self):
         core = "\n".join([".subckt adc_core a b", "+ c", "XVCM ibias vcmt VDD VSS vcm_buffer",
                           "XDAC vin vdacp", "+ up8 up7", "+ VSS cdac", "XSB sample VSS x buf",

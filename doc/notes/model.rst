@@ -190,6 +190,17 @@ then the analog core exactly as the ``ramp``, ``convert`` and ``testmode``
 testbenches do. The fit stops if the top-level instances of ``fit_core``,
 ``ramp.sp`` and ``testmode.sp`` differ in name or order.
 
+A run without mismatch (``MC_MM_SWITCH`` = 0 in the corner's header) has
+one circuit in every deck, so its fit takes the offsets from the
+``comparator_offset`` testbench with nine bisection steps (47 uV) and the
+capacitors from ``fit_cdac``, as the fit did before ``fit_core``. That fit
+took 16 CPU-s against 55 CPU-s with ``fit_core`` in a ramp run at tt and
+vin_frac = 0.68408203125 (``signoff sim signoff/annex_dial.toml ramp
+--corner tt --at vin_frac=0.68408203125``, which also ran the two mismatch
+samples of the model_agreement_mismatch row), and it serves the 24 ramp
+runs of the model_agreement row and the ``model_fit`` runs. The three runs
+gave code 700, 700 and 701 on the transistors and the same on the model.
+
 Every other deck runs with mismatch switched off (``MC_MM_SWITCH`` = 0).
 Half an LSB lies inside the offset spread of a sample, so the decision times
 and the .noise estimate are taken on a comparator without offset. The
