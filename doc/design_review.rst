@@ -516,3 +516,75 @@ below were answered in the next piece of work.
      - The sign-off runs as many testbenches at a time as the machine has
        cores.
      - wall and CPU time of .ci/run, given in the README
+
+7 Review of the driver match, the VALID delay and the fit on the core
+=====================================================================
+
+The changes that answered items 30 to 34 were reviewed with only the
+specification, the plan and the change in hand, by reading and hand
+calculation. The review found the driver widths of the generator, the
+always-on devices of the M-side halves, the settling and conversion time,
+the handshake with the slower VALID and the search arithmetic of
+``fit_core`` sound. The findings below were answered before the change was
+kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 39
+     - The offset search of ``fit_core`` spans 6 mV either side of zero at
+       VDD/2, half the span of the comparator testbench's search. A sample
+       with 6.2 mV of offset ends in the end bin, the fit stops, and every
+       row of that sample fails. The search at 0.625 VDD accepts a change of
+       -0.47 mV to +0.66 mV from the VDD/2 trip.
+     - major
+     - None in the fit. The comparator's offset sigma is 1.15 mV on the
+       extracted layout, so the span lies at five sigma, and the largest
+       change between the two common modes read so far is 0.19 mV. A sample
+       beyond either span stops the fit with a message and fails its rows,
+       so it can never pass unseen.
+     - comparator_offset_sigma; the linearity and ramp rows on every sample
+   * - 40
+     - ``fit_core`` costs about 45 CPU-s a run and runs in every fit, so
+       the CI run's CPU time grows past the plan's 180 CPU-minutes at eight
+       testbenches at a time.
+     - major
+     - A trial CI run with ``fit_core`` in every fit took 198 CPU-minutes.
+       A fit without mismatch now takes its offsets from the comparator
+       testbench and its capacitors from ``fit_cdac``, because every deck
+       holds the same circuit there, which took one such fit from 55 to
+       16 CPU-s. The final CI run's time is given in the README.
+     - CPU time of .ci/run
+   * - 41
+     - The constraints gave DEC the measured leads of 1.03 ns (slow) and
+       0.42 ns (fast), while the dec_lead row holds only 0.3 ns. A lead of
+       0.5 ns at the slow corner would pass the row and miss the logic's
+       setup.
+     - major
+     - The constraints give DEC 0.3 ns at both corners. The flow then has
+       0.052 ns of setup slack at the slow corner and 0.265 ns at the fast
+       corner, both on the DEC input.
+     - dec_lead; flow_setup_slow and flow_setup_fast
+   * - 42
+     - ``fit_core`` runs at ngspice's 1 ns largest step, which the decision
+       testbench showed to be too coarse for a comparator on floating plates.
+     - minor
+     - The plates of ``fit_core`` are driven through 100 Ohm. Its offsets at
+       1 ns and at 0.1 ns are compared in the real-number model notes,
+       section 4.1.
+     - that comparison
+   * - 43
+     - No row reads the decision testbench, so a return to unequal driver
+       paths would move codes by one at most and pass every row.
+     - minor
+     - The project's own row decision_shift holds the trip of a held
+       decision within 0.25 LSB of the ideal transition at codes 3 and 768
+       at tt. The two causes found show near code 0 and above mid-scale
+       with opposite signs.
+     - decision_shift

@@ -18,8 +18,8 @@ two later. The cores of this machine are shared, so each run's CPU time grows
 with the number of runs beside it, and the CPU figure of a CI run moves by a
 quarter or more with the load of the machine.
 
-2 Earlier CI runs
-=================
+2 CI runs
+=========
 
 The table below lists the full CI runs whose times were recorded, each
 ``/usr/bin/time -v .ci/run`` in a fresh clone with an empty HOME on 8 cores.
@@ -33,6 +33,8 @@ c2015af     eight                   --         7,948        longer fit, wall not
 465d0ae     eight                   --         11,042       machine visibly slower
 0f04e53     four                    42 min 36  9,838
 2b18a1a     two                     51 min 08  6,094        cheaper fits, see below
+075a47c     six, and two others     35 min 54  11,866       fit_core in every fit
+27c021d     eight                   21 min 55  9,510        fit_core on samples only
 =========== ======================= ========== ============ ==========================
 
 Three changes took the run at 2b18a1a below the one at 0f04e53. Two
@@ -47,6 +49,18 @@ of the run at 2b18a1a took 1,257 CPU-s for their whole-circuit conversions
 (43 to 62 CPU-s each) and 403 CPU-s for their model fits (15 to 22 CPU-s
 each), and the 60 linearity runs 1,080 CPU-s for their fits. The other
 testbenches were not timed one by one.
+
+The run at 075a47c was a trial before the final one, made while two other
+ngspice runs shared the machine, so that eight runs were side by side as in
+a run at eight a time. Every model fit then read its offsets and capacitors
+from ``fit_core``, which costs about 45 CPU-s of the whole circuit. A fit
+without mismatch now uses the comparator testbench and ``fit_cdac`` instead
+(note on the real-number model, section 4.1), which took one such fit from
+55 to 16 CPU-s and serves the 24 ramp runs of the model_agreement row and
+the ``model_fit`` runs. In the run at 27c021d the ramp runs without mismatch
+took 45 to 64 CPU-s for their conversions and 15 to 17 CPU-s for their
+fits, and those of the model_agreement_mismatch row 47 to 58 CPU-s for
+their conversions and 53 to 58 CPU-s for their fits.
 
 3 One whole-circuit conversion
 ==============================

@@ -190,6 +190,13 @@ then the analog core exactly as the ``ramp``, ``convert`` and ``testmode``
 testbenches do. The fit stops if the top-level instances of ``fit_core``,
 ``ramp.sp`` and ``testmode.sp`` differ in name or order.
 
+``fit_core`` runs at ngspice's largest step of 1 ns, while the decision
+testbench needs 0.1 ns for a comparator on floating plates (whole-circuit
+design notes, section 8.2). Its plates are driven through 100 Ohm instead.
+The ``fit_core`` decks of the final sign-off run's linearity fits on sample
+1 at tt and at ff_hot were run again with a largest step of 0.1 ns, and
+both gave the same bins as at 1 ns, -0.516 mV at VDD/2 and at 0.625 VDD.
+
 A run without mismatch (``MC_MM_SWITCH`` = 0 in the corner's header) has
 one circuit in every deck, so its fit takes the offsets from the
 ``comparator_offset`` testbench with nine bisection steps (47 uV) and the
@@ -212,23 +219,30 @@ decision only through the common-mode dependence of the offset.
 
 The fitted offset at VDD/2 was compared with the direct offset of the
 testmode testbench, which drives the same comparator's top plates through
-100 Ohm after its test-mode search. The figures below are from ``signoff sim
-signoff/annex_dial.toml model_fit --corner tt --samples 2 -j 2`` and
-``signoff sim signoff/annex_dial.toml testmode --corner tt --samples 2 -j 2``
-(schematic with the extracted comparator).
+100 Ohm after its test-mode search. The table below gives both from the
+final sign-off run of CI (``.ci/run`` at commit 27c021d): the fit of each
+model_agreement_mismatch run at tt, whose four inputs gave the same offsets,
+and the testmode run of the same sample (schematic with the extracted
+comparator). The first two columns of figures came from runs before the
+bottom-plate drivers were matched (``signoff sim signoff/annex_dial.toml
+model_fit --corner tt --samples 2 -j 2`` and ``signoff sim
+signoff/annex_dial.toml testmode --corner tt --samples 2 -j 2``). The
+matched drivers added devices ahead of the comparator in the netlist, so a
+seed has drawn another instance since then.
 
-=========  ===============  =================  ==========  ================
-Sample     offset_mid_mv    offset_direct_mv   Difference  offset_high_mv
-           (fit_core)       (testmode)         mV          (fit_core)
-=========  ===============  =================  ==========  ================
-1          -0.703           -0.645             0.058       -0.891
-2          +1.359           +1.360             0.001       +1.359
-=========  ===============  =================  ==========  ================
+=========  ===============  =================  ===============  =================  ==========
+Sample     offset_mid_mv    offset_direct_mv   offset_mid_mv    offset_direct_mv   Difference
+           before, fit      before, testmode   final, fit       final, testmode    final, mV
+=========  ===============  =================  ===============  =================  ==========
+1          -0.703           -0.645             -0.516           -0.536             0.020
+2          +1.359           +1.360             -0.609           -0.591             0.019
+=========  ===============  =================  ===============  =================  ==========
 
-The difference is within 0.1 mV on both samples, and most of it is the
-94 uV resolution of the search. The earlier fit, which read the offset from
-the ``comparator_offset`` testbench's own instance, gave +1.52 mV and
-+0.45 mV for the same seeds (annex-dial design review of the plan, item 31).
+The difference is within 0.1 mV on both samples in both runs, and most of
+it is the 94 uV resolution of the search. The earlier fit, which read the
+offset from the ``comparator_offset`` testbench's own instance, gave
++1.52 mV and +0.45 mV for the seeds of the first run (annex-dial design
+review of the plan, item 31).
 An earlier form of ``fit_core`` with ten decisions at each common mode, in
 two conversions, gave -0.662 mV and +1.342 mV at VDD/2 (the same
 ``model_fit`` command), within 0.02 mV of the testmode testbench, and
@@ -376,36 +390,49 @@ within 3 ns at tt and ss_cold. At ff_hot it is 7 ns short, which was not
 examined. The fit CPU times of this table come from the block decks
 that the fit used before it read the core's own instance (section 4).
 
+The final sign-off run of CI (``.ci/run`` at commit 27c021d), with the
+delay cell on VALID and the flow delays of 1.728 ns and 5.623 ns, gave the
+ideal code on the transistors and on the model at every input and corner.
+Its conversion times were 152.5 ns to 153.6 ns (tt), 236.1 ns to 241.1 ns
+(ss_cold) and 124.4 ns to 124.9 ns (ff_hot) on the transistors, against
+147.5 ns to 148.0 ns, 231.0 ns to 231.9 ns and 114.7 ns to 115.1 ns on the
+model, which leaves out the delay cell's rising edge (logic flow notes,
+section 5).
+
 5.1 Mismatch samples
 --------------------
 
 The model_agreement_mismatch row (the project's own) holds the same figure
 on mismatch samples 1 and 2 at tt, at the centres of codes 200, 511, 512
-and 800. Its codes are given below, with the same inputs without mismatch,
-from ``signoff sim signoff/annex_dial.toml ramp --corner tt --samples 2 --at
-vin_frac=0.19580078125,0.49951171875,0.50048828125,0.78173828125 -j 2``
-(schematic with the extracted comparator, and the model fitted on each
-sample). These runs were made before the bottom-plate drivers were matched.
+and 800. The table below gives its codes in the final sign-off run of CI
+(``.ci/run`` at commit 27c021d, schematic with the extracted comparator, and
+the model fitted on each sample), and in a run before the bottom-plate
+drivers were matched (``signoff sim signoff/annex_dial.toml ramp --corner
+tt --samples 2 --at
+vin_frac=0.19580078125,0.49951171875,0.50048828125,0.78173828125 -j 2``).
+The matched drivers changed the instance that a seed draws (section 4.1),
+so the two runs hold different samples under the same numbers.
 
-========== =================== =================== ===============
-Sample     Transistor codes    Model codes         model_diff_lsb
-========== =================== =================== ===============
-none       200 511 512 801     200 511 512 800     1 (code 800)
-1          201 512 513 801     201 512 513 801     0
-2          199 510 511 799     198 509 510 798     1 (every input)
-========== =================== =================== ===============
+=========== ======== =================== =================== ===============
+Run         Sample   Transistor codes    Model codes         model_diff_lsb
+=========== ======== =================== =================== ===============
+before      none     200 511 512 801     200 511 512 800     1 (code 800)
+before      1        201 512 513 801     201 512 513 801     0
+before      2        199 510 511 799     198 509 510 798     1 (every input)
+final       1        201 512 512 800     201 512 512 800     0
+final       2        201 512 513 801     201 512 513 801     0
+=========== ======== =================== =================== ===============
 
-The row is met. Before the fit read the core's own instance, sample 1 gave
-198, 509, 510 and 798 on the model, 3 LSB below the transistors (annex-dial
-design review of the plan, item 31). On sample 2 the model converts one code
-below the transistors at every input. Its offset at VDD/2 (+1.359 mV, about
-1.57 LSB at the input) puts each code centre 0.07 LSB below a transition,
-and the transistors decided higher by the kickback of section 7, which the
-model leaves out. The row was therefore met with no margin on sample 2
-before the drivers were matched. Each
-of the twelve runs took 44 CPU-s to 61 CPU-s for the conversion and 51 CPU-s
-to 67 CPU-s for the fit, two runs side by side on a machine shared with
-other runs.
+The row is met with model_diff_lsb 0 at every input in the final run. Before
+the fit read the core's own instance, sample 1 gave 198, 509, 510 and 798
+on the model, 3 LSB below the transistors (annex-dial design review of the
+plan, item 31). Before the drivers were matched, the model converted one
+code below the transistors at every input of sample 2, because its offset
+put each code centre 0.07 LSB below a transition and the transistors
+decided higher by the kickback of section 7, which the model leaves out.
+In the final run each of the eight runs took 47 CPU-s to 58 CPU-s for the
+conversion and 53 CPU-s to 58 CPU-s for the fit, eight testbenches side by
+side.
 
 6 Linearity
 ===========
@@ -449,8 +476,27 @@ the input. With the ramp ending 2 LSB past VDD, as it did before, code 1023
 was never reached on that sample and the run failed, so the ramp now runs
 8 LSB past each end. The ss_cold and ff_hot columns were not rerun.
 
-Every row is met, including the stretch rows (ENOB 9.3 bit, DNL 0.5 LSB).
-The runs of the first three columns used 24 conversions per code, a DNL resolution of 1/24 LSB. The
+The final sign-off run of CI (``.ci/run`` at commit 27c021d, eight
+testbenches at a time) took every corner on the circuit's own instances,
+with the matched bottom-plate drivers. Its worst figures are given below.
+
+============================ ========= ========= ========= =========
+Figure, worst of 10 samples  tt        ss_cold   ff_hot    Limit
+============================ ========= ========= ========= =========
+dnl_lsb (corner supply)      0.500     0.500     0.444     0.9
+inl_lsb (corner supply)      0.489     0.414     0.478     1.0
+enob_bits (1.62 V)           9.669     9.719     9.592     9.0
+============================ ========= ========= ========= =========
+
+The stretch row on DNL (0.5 LSB) is missed by 0.0001 LSB at tt (0.500082)
+and at ss_cold (0.500136, sample 5). At 18 conversions a code one extra
+count in a code is 1/18 LSB, so these are codes with nine counts above the
+average, and the figure sits on the limit to within the resolution of the
+record. The linearity runs of that sign-off took 57 CPU-s (ff_hot) to
+68 CPU-s (ss_cold) for their fits on average.
+
+In the earlier runs every row was met, including the stretch rows (ENOB
+9.3 bit, DNL 0.5 LSB). The runs of the first three columns used 24 conversions per code, a DNL resolution of 1/24 LSB. The
 bench now uses 18 to save CPU time, and the figures of the final sign-off run
 are in the datasheet. At 1.62 V the worst DNL was 0.417 LSB (tt),
 0.375 LSB (ss_cold) and 0.458 LSB (ff_hot). One run took 36.5 CPU-s (tt),

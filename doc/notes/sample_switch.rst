@@ -461,6 +461,18 @@ one size, so that setting was not carried further. With sizes 3 and 1.5 the
 ``convert`` rows at ss_cold were still met (239.4 ns at VIN = VDD, 0.1263 of
 VDD, 12.95 ns of settling before each clock, codes 0, 512 and 1023 exact).
 
+The bottom-plate drivers were later matched on their two paths, to remove
+the decision shift above mid-scale (whole-circuit design notes, section 8).
+Below the NMOS width floor the match widens the PMOS of the smaller drivers
+to 1.85 um, and the row rose to 2.116 V at tt, 2.105 V at ss_cold and
+2.109 V at ff_hot, each at the P-side C1A pass NMOS (``signoff sim
+signoff/annex_dial.toml device_voltage --corner CORNER``, 1.98 V, schematic
+with the extracted comparator). A longer NMOS in place of the wider PMOS
+gave 2.120 V, 2.094 V and 2.140 V and slowed the conversion, so it was not
+kept (whole-circuit design notes, section 8.3). The match is kept, because
+the decision shift cost up to one code, while the device voltage rises by at
+most 0.026 V in the same edge overshoots, listed below.
+
 These cases are stated as exceptions:
 
 - Bottom plates held at a rail are pushed up to 0.11 V beyond it when the MSB
