@@ -226,7 +226,10 @@ model_agreement are met at 1 LSB (``signoff sim signoff/annex_dial.toml ramp
 1021 on the transistors at the four inputs above mid-scale, exact on the
 model), and the model takes 114.0 ns to 114.4 ns against 123.8 ns to
 124.2 ns. At ss_cold every code is exact on both, and the model takes
-230.3 ns to 231.2 ns against 235.3 ns to 240.5 ns.
+230.3 ns to 231.2 ns against 235.3 ns to 240.5 ns. These runs came before the
+bottom-plate drivers were matched. The final sign-off run of CI gave every
+ramp code exactly at all three corners (note on the real-number model,
+section 5), and a least lead of 0.420 ns at ff_hot and VIN = VDD.
 
 The testmode row at tt reads 0.438 LSB at worst of its two samples, against
 0.41 LSB in the sign-off run before the change (``signoff sim

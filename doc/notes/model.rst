@@ -549,7 +549,8 @@ The model takes no term for this shift. It follows the state of the array,
 so a fit would need at least two bisections of the decision testbench in
 every fit. Each bisection runs eight transients at a 0.1 ns step, and one
 such transient took 24 CPU-s at tt (a scratch copy of the deck), against
-15 CPU-s to 21 CPU-s for a whole fit now. The ``kickback_high_mv`` figure of
+15 CPU-s (no mismatch) to 68 CPU-s (a mismatch sample, with ``fit_core``)
+for a whole fit now. The ``kickback_high_mv`` figure of
 ``fit_cdac``, which ``make model`` records among the derived figures, read
 -0.020 mV at tt after the change, against +0.45 mV before (``signoff sim
 signoff/annex_dial.toml model_fit --corner tt``).
