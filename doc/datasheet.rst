@@ -100,88 +100,100 @@ resistors and capacitors, 1.98 V, 85 C).
 5 Electrical characteristics
 ============================
 
-The table below holds every row of the sign-off run of CI (``.ci/run``, in a
-fresh clone), worst over its corners, inputs and mismatch samples. The
-source column says what was simulated: the transistor schematics with the
-comparator's extracted layout (schematic), the comparator's extracted layout
-alone (extracted), the real-number model fitted at the same corner (model),
-or the logic's flow and testbench (logic). The rows marked own are the
-project's own, and the others are the specification's.
+The table below holds every row of the final sign-off run of CI
+(``.ci/run`` at commit 27c021d, in a fresh clone), worst over its corners,
+inputs and mismatch samples. The source column says what was simulated: the
+transistor schematics with the comparator's extracted layout (schematic), the
+comparator's extracted layout alone (extracted), the real-number model fitted
+at the same corner (model), or the logic's flow and testbench (logic). The
+rows marked own are the project's own, and the others are the
+specification's. Two rows are not met, the DNL stretch row and the device
+voltage (section 10).
 
-=========================== ====================================== ============ ============ ======================== =========
-Parameter                   Condition                              Limit        Value        Worst at                 Source
-=========================== ====================================== ============ ============ ======================== =========
+=========================== ====================================== ============ ============ ========================== =========
+Parameter                   Condition                              Limit        Value        Worst at                   Source
+=========================== ====================================== ============ ============ ========================== =========
 Resolution                                                         10 bit       10 bit
-Code error                  eight inputs over the range, tt        ≤ 1 LSB      1 LSB        codes 700, 870, 1020     schematic
-Code error                  eight inputs, every corner             ≤ 2 LSB      1 LSB        tt                       schematic
-Conversion time             sampling edge to DONE, 2 MS/s          ≤ 350 ns     228.9 ns     ss_cold, VIN = VDD       schematic
-Comparator common mode      abs(Vcm - VDD/2) / VDD, every decision ≤ 0.16666    0.1262       ss_cold, VIN = VDD       schematic
-DNL                         ten mismatch samples                   ≤ 0.9 LSB    0.389 LSB    ss_cold                  model
-INL                         ten mismatch samples                   ≤ 1.0 LSB    0.431 LSB    tt                       model
-ENOB                        0.97 MHz, -0.5 dBFS, 1.62 V            ≥ 9.0 bit    9.639 bit    ff_hot                   model
-ENOB, stretch               as above                               ≥ 9.3 bit    9.639 bit    ff_hot                   model
-DNL, stretch                as above                               ≤ 0.5 LSB    0.389 LSB    ss_cold                  model
-Model against transistors   eight ramp inputs                      ≤ 1 LSB      1 LSB        tt, ff_hot               model
-Comparator noise            .noise estimate, 1.62 V                ≤ 0.35 LSB   0.181 LSB    ff_hot                   extracted
-Comparator offset sigma     20 mismatch samples                    ≤ 5 mV       1.147 mV     ff_hot                   extracted
-Test-mode offset reading    against the direct offset, 2 samples   ≤ 1 LSB      0.41 LSB     tt                       schematic
-Power, transistors          2 MS/s, tt                             ≤ 0.6 mW     0.217 mW     VIN = VDD/2              schematic
-Power, logic                2 MS/s, tt, activity below                          0.079 mW                              logic
-VCM buffer phase margin     real load                              ≥ 60 deg     127.3 deg    ss_cold                  schematic
-VCMT error at sampling      after the opposite input (own)         ≤ 10 mV      2.17 mV      ff_hot, VIN = 0          schematic
-P-array on-resistance       after 1 ms of tracking (own)           ≤ 1000 Ohm   130.0 Ohm    ss_cold                  schematic
-Fitted array DNL            model, noise set to zero (own)         ≤ 0.5 LSB    0.050 LSB    ss_cold                  model
-Device voltage              any own MOS device, 1.98 V (own)       ≤ 1.98 V     2.097 V      ss_cold, not met         schematic
-Logic testbench             1030 conversions, 91 test cycles       0 failures   0                                     logic
-Reset test                  unknown outputs after reset, Icarus    0            0                                     logic
-Setup slack                 slow and fast corners, 5 % derate      ≥ 0 ns       0.105 ns     fast                     logic
-Hold slack                  slow and fast corners, 5 % derate      ≥ 0 ns       0.299 ns     fast                     logic
-Route violations            detailed route and antennas            0            0                                     logic
-=========================== ====================================== ============ ============ ======================== =========
+Code error                  eight inputs over the range, tt        ≤ 1 LSB      0 LSB        every input                schematic
+Code error                  eight inputs, every corner             ≤ 2 LSB      0 LSB        every input                schematic
+Conversion time             sampling edge to DONE, 2 MS/s          ≤ 350 ns     241.7 ns     ss_cold, VIN = VDD/2       schematic
+Comparator common mode      abs(Vcm - VDD/2) / VDD, every decision ≤ 0.16666    0.1263       ss_cold, VIN = VDD         schematic
+DNL                         ten mismatch samples                   ≤ 0.9 LSB    0.500 LSB    ss_cold, sample 5          model
+INL                         ten mismatch samples                   ≤ 1.0 LSB    0.489 LSB    tt, sample 3               model
+ENOB                        0.97 MHz, -0.5 dBFS, 1.62 V            ≥ 9.0 bit    9.592 bit    ff_hot, sample 5           model
+ENOB, stretch               as above                               ≥ 9.3 bit    9.592 bit    ff_hot, sample 5           model
+DNL, stretch                ten mismatch samples                   ≤ 0.5 LSB    0.500136 LSB ss_cold, sample 5, not met model
+Model against transistors   eight ramp inputs, every corner        ≤ 1 LSB      0 LSB        every input                model
+Comparator noise            .noise estimate, 1.62 V                ≤ 0.35 LSB   0.181 LSB    ff_hot                     extracted
+Comparator offset sigma     20 mismatch samples                    ≤ 5 mV       1.147 mV     ff_hot                     extracted
+Test-mode offset reading    against the direct offset, 2 samples   ≤ 1 LSB      0.0625 LSB   tt, sample 1               schematic
+Power, transistors          2 MS/s, tt                             ≤ 0.6 mW     0.2155 mW    VIN = 0                    schematic
+Power, logic                2 MS/s, tt, activity below                          0.078 mW                                logic
+VCM buffer phase margin     real load                              ≥ 60 deg     127.3 deg    ss_cold                    schematic
+VCMT error at sampling      after the opposite input (own)         ≤ 10 mV      2.17 mV      ff_hot, VIN = 0            schematic
+DEC lead over VALID         every decision, logic pins (own)       ≥ 0.3 ns     0.420 ns     ff_hot, VIN = VDD          schematic
+Model against transistors   codes 200, 511, 512, 800 (own)         ≤ 1 LSB      0 LSB        tt, samples 1 and 2        model
+Decision shift              held decision, TCODE 3 and 768 (own)   ≤ 0.25 LSB   0.156 LSB    tt, TCODE 768              schematic
+P-array on-resistance       after 1 ms of tracking (own)           ≤ 1000 Ohm   129.8 Ohm    ss_cold                    schematic
+Fitted array DNL            model, noise set to zero (own)         ≤ 0.5 LSB    0.050 LSB    ss_cold                    model
+Device voltage              any own MOS device, 1.98 V (own)       ≤ 1.98 V     2.116 V      tt, not met                schematic
+Logic testbench             1030 conversions, 91 test cycles       0 failures   0                                       logic
+Reset test                  unknown outputs after reset, Icarus    0            0                                       logic
+Setup slack                 slow and fast corners, 5 % derate      ≥ 0 ns       0.052 ns     slow, DEC to TDEC          logic
+Hold slack                  slow and fast corners, 5 % derate      ≥ 0 ns       0.295 ns     fast                       logic
+On-chip variation derate    cells and nets, read back              ≥ 5 %        5 %                                     logic
+Route violations            detailed route and antennas            0            0                                       logic
+=========================== ====================================== ============ ============ ========================== =========
 
-The macro's power at tt and 2 MS/s is therefore 0.217 mW in the transistors
-and 0.079 mW in the logic, 0.296 mW in all. The transistor figure is read from
-the supply and reference currents of the whole-circuit testbench, in which the
-logic runs in d_cosim and draws nothing. The logic figure is OpenROAD's
-estimate on the routed logic at tt, with EX_CLK at 2 MHz, VALID at a mean of
-20 MHz and DEC changing at half of the decisions.
+The macro's power at tt and 2 MS/s is therefore 0.2155 mW in the transistors
+and 0.078 mW in the logic, 0.294 mW in all. The transistor figure is the
+largest of the three inputs, read from the supply and reference currents of
+the whole-circuit testbench, in which the logic runs in d_cosim and draws
+nothing. The logic figure is OpenROAD's estimate on the routed logic at tt,
+with EX_CLK at 2 MHz, VALID at a mean of 20 MHz and DEC changing at half of
+the decisions.
 
 DNL, INL and ENOB are read on the real-number model, fitted at the row's
 corner on each fixed-seed mismatch sample. The fit reads the comparator
 offsets and the capacitors of the array from a testbench that expands the
 analog core exactly as the whole-circuit testbenches do, so sample k of
 these rows is the instance that the transistor testbenches simulate with
-the same seed. The other fitted figures are taken without mismatch. On
-mismatch samples 1 and 2 at tt the fitted offset lay within 0.06 mV of the
-direct offset read by the testmode testbench, and the model converted the
-centres of codes 200, 511, 512 and 800 within 1 LSB of the transistors
-(the project's own row model_agreement_mismatch, from ``signoff sim``
-outside the sign-off run, model against schematic). The DNL, INL and ENOB
-values in the table come from the sign-off run before this fit, whose
-offsets and capacitors were drawn on the block testbenches' own instances
-of the same seeds. Fitted on the circuit's own instances, the ten samples
-at tt gave at worst 0.445 LSB of DNL, 0.420 LSB of INL and 9.690 bit of
-ENOB at 1.62 V (``signoff sim ... linearity --corner tt --samples 10``,
-model), and the other corners were not rerun.
+the same seed. The linearity rows of the table are therefore on the
+circuit's own instances. Without mismatch every testbench holds the same
+circuit, and the fit takes the offsets from the comparator testbench and the
+capacitors from the CDAC fit. On mismatch samples 1 and 2 at tt the fitted
+offset at VDD/2 was -0.516 mV and -0.609 mV, and the testmode testbench read
+-0.536 mV and -0.591 mV by driving the same comparator's top plates directly,
+0.020 mV and 0.019 mV apart (sign-off run, schematic with the extracted
+comparator). The model converted the centres of codes 200, 511, 512 and 800
+exactly as the transistors did on both samples (model_agreement_mismatch).
+The comparison is described in the real-number model notes, section 4.1.
+
+The DNL stretch row is missed by 0.0001 LSB. Sample 5 reads 0.500136 LSB at
+ss_cold and 0.500082 LSB at tt, both at code 512, where a change of the
+comparator offset between its two common modes moves the transition
+(real-number model notes, section 4.1). The other 28 values lie below
+0.445 LSB (sign-off run, model). The DNL row itself is met against its limit
+of 0.9 LSB.
 
 The plots below come from the same sign-off run. The first shows one
 conversion of VIN = VDD/2 at ss_cold on the transistors. The other two show
-the model on the mismatch sample with the largest DNL at ss_cold.
+the model on sample 5, the mismatch sample with the largest DNL at ss_cold.
 
 .. figure:: conversion_ss_cold.png
 
-   Top plates of one conversion at ss_cold, VIN = VDD/2 (schematic, extracted
-   comparator)
+   Top plates of one conversion at ss_cold, VIN = VDD/2, sign-off run
+   (schematic, extracted comparator)
 
 .. figure:: dnl_inl_ss_cold.png
 
    DNL and INL from the code density of a slow ramp, 18 conversions a code,
-   ss_cold, sample 1 (model)
+   ss_cold, sample 5, sign-off run (model)
 
 .. figure:: spectrum_ss_cold.png
 
    Spectrum of a 4096-point record, 0.97 MHz at -0.5 dBFS, 1.62 V, ss_cold,
-   sample 1, ENOB 9.79 bit (model)
+   sample 5, ENOB 9.72 bit, sign-off run (model)
 
 
 6 Timing
@@ -198,28 +210,34 @@ each of the first nine. After the tenth decision DOUT is loaded, DONE rises and
 the array returns to tracking. DONE falls at the next rising edge of EX_CLK.
 The duty cycle of EX_CLK does not matter.
 
-The table below gives the time of each decision's VALID after the sampling
-edge, and the end of the conversion, for VIN = VDD/2 (sign-off run,
-schematic with the extracted comparator). The logic's outputs carry the
-routed logic's slow-corner delays at every corner, 1.750 ns from VALID to
-CLKC_REQ and 5.612 ns to the slowest capacitor control.
+VALID passes a kit delay cell (``clkdlybuf4s50_1``) in adc_core and DEC does
+not, so DEC settles at the logic's pins at least 0.42 ns ahead of VALID
+(dec_lead in section 5). The logic's timing constraints give DEC a lead of
+0.3 ns at both corners.
+
+The table below gives the time of the first, fifth and tenth VALID after the
+sampling edge, the end of the conversion and the least settling time, for
+VIN = VDD/2 (sign-off run, schematic with the extracted comparator). The
+logic's outputs carry the routed logic's slow-corner delays at every corner,
+1.728 ns from VALID to CLKC_REQ and 5.623 ns to the slowest capacitor
+control.
 
 ======================== ========= ========= =========
 Event                    tt        ss_cold   ff_hot
 ======================== ========= ========= =========
-First decision (B9)      22.4 ns   34.7 ns   17.8 ns
-Fifth decision (B5)      74.4 ns   116.4 ns  60.1 ns
-Tenth decision (B0)      140.6 ns  220.3 ns  114.3 ns
-DONE                     146.3 ns  226.0 ns  120.0 ns
-Least settling time      5.8 ns    12.5 ns   3.8 ns
+First decision (B9)      23.0 ns   35.7 ns   18.1 ns
+Fifth decision (B5)      77.8 ns   123.1 ns  62.5 ns
+Tenth decision (B0)      148.0 ns  236.0 ns  119.3 ns
+DONE                     153.7 ns  241.7 ns  125.0 ns
+Least settling time      6.1 ns    13.0 ns   4.0 ns
 ======================== ========= ========= =========
 
 The settling time runs from the last change of a capacitor control at the
 analog core's pins to the next comparator clock. The slow corner's gap of
 3.9 ns between CLKC_REQ and the capacitor controls is kept at tt and ff_hot,
-where the routed logic has less, so the figures there are pessimistic. A tracking phase of at
-least 150 ns must follow DONE before the next rising edge of EX_CLK, which
-holds at 2 MS/s at every corner.
+where the routed logic has less, so the figures there are pessimistic. A
+tracking phase of at least 150 ns must follow DONE before the next rising
+edge of EX_CLK, which holds at 2 MS/s at every corner.
 
 
 6.2 Test mode
@@ -268,12 +286,26 @@ level is read by sweeping VIN at its TCODE.
 
 The testmode_offset row of section 5 compares the test-mode reading at
 TCODE = 0x200 with the comparator's own offset, found by driving the top
-plates directly in the same run. At TCODE = 0x300 the reading was 0.86 LSB
-and 1.05 LSB below the ideal transition on the two mismatch samples at tt
-(``make testmode TCODE=0x300``, schematic with the extracted comparator, a run
-before the final sign-off run). Normal conversions show the same shift above
-mid-scale, from the comparator's kickback on the floating top plates, which
-the model leaves out.
+plates directly in the same run. At TCODE = 0x300 on the nominal circuit at
+tt, the test-mode reading and the direct offset both gave +0.141 LSB
+(``signoff sim ... testmode --corner tt --samples 0 --at tcode=768``,
+schematic with the extracted comparator, a run before the final sign-off
+run). Before the bottom-plate drivers were matched, the same run read
+0.578 LSB below the ideal transition against a direct offset of +0.078 LSB,
+0.656 LSB apart.
+
+The shift came from the comparator's kickback on the floating top plates.
+The kick moves each top plate by the charge divided by a capacitance that
+depends on every bottom-plate driver of its side, and the two sides had
+unequal driver impedances. M-side CBOOST A and C0B were tied to their rails
+while their P twins reach the same rails through a PMOS and an NMOS, and the
+PMOS path of every driver had 2.2 times the resistance of its NMOS path.
+Normal conversions showed the same shift above mid-scale. Every driver now
+has equal PMOS and NMOS path resistance at tt, and M-side CBOOST A and C0B
+reach their rails through always-on devices, as described in the
+whole-circuit design notes, section 8.
+The project's own row decision_shift holds the trip of a held decision at
+TCODE 3 and 768 within 0.25 LSB of the ideal transition.
 
 
 9 Layout
@@ -292,34 +324,54 @@ decks and matches its schematic, and every whole-circuit result of section
 
 The other analog blocks are schematics with estimated wire loads and the
 kit's junction areas. The unit-capacitor array is not drawn yet. The logic
-(325 cells, 3482 um2) is placed and routed by the kit's stock OpenROAD flow
+(323 cells, 3435 um2) is placed and routed by the kit's stock OpenROAD flow
 with no violation.
 
 10 Not yet met
 ==============
 
-One row is not met, and it is the project's own. The largest voltage across
-a MOS device of the project's own cells exceeds 1.98 V by about 0.1 V for
-about a nanosecond at edges, mostly when the MSB step moves the top plate
-while the other bottom plates are held at a rail (device_voltage in section
-5). Three attempts brought the worst case from 2.134 V to 2.091 V. The
-remaining overshoot would need the largest drivers slowed or the held ones
-strengthened, which costs settling margin, and it was not tried. The
-exceptions are listed in the note on the sampling switches and bottom-plate
-drivers, section 5.
+Two rows are not met. The first is the project's own device_voltage row.
+The largest voltage across a MOS device of the project's own cells is
+2.116 V at tt, 2.105 V at ss_cold and 2.109 V at ff_hot, each across the
+P-side C1A pass NMOS at 1.98 V (sign-off run, schematic with the extracted
+comparator). The overshoots last about a nanosecond at edges, when the MSB
+step moves the top plate while the other bottom plates are held at a rail,
+and as tracking starts.
+
+The table below lists the four attempts to meet the row, with the worst of
+the three corners after each (``signoff sim ... device_voltage`` at 1.98 V,
+schematic with the extracted comparator, runs before the final sign-off
+run).
+
+======= ============================================== ========= ========
+Attempt Change                                         Worst     Outcome
+======= ============================================== ========= ========
+1       design as first measured                       2.134 V   baseline
+2       longer release device in the top-plate switch  2.103 V   kept
+3       stronger cells on the two driver enables       2.091 V   kept
+4       CBOOST and C8 driver sizes halved              2.097 V   rejected
+======= ============================================== ========= ========
+
+The limit is out of reach with the present drivers. Slower CBOOST and C8
+drivers relieve the held small plates but push the held CBOOST A and C8A
+halves further past VREFT, and stronger drivers do the reverse. The
+matched drivers of section 8 then raised the row by up to 0.026 V, because
+the PMOS of the smaller drivers is widened to 1.85 um where the NMOS reaches
+its width floor. They are kept, because the decision shift cost up to one
+code. The exceptions are listed in the note on the sampling switches and
+bottom-plate drivers, section 5.
+
+The second is the specification's DNL stretch row, missed by 0.0001 LSB on
+sample 5 at ss_cold, as given in section 5. The DNL row is met.
 
 Other limits of this release are the following.
 
 - The unit-capacitor array, the VCM buffer and the switches are not drawn.
   Only the comparator is extracted.
-- The model leaves out the comparator's kickback on the floating top plates,
-  so it converts exactly where the transistors read codes 700, 870 and 1020
-  one code high at tt (and 512 at ff_hot), and model_agreement is met with no
-  margin. On mismatch sample 2 at tt it converts every input of
-  model_agreement_mismatch one code below the transistors, which meets that
-  row with no margin as well.
+- The model leaves out the comparator's kickback on the floating top plates.
+  With the drivers matched it converts every ramp input of model_agreement
+  and every input of model_agreement_mismatch exactly as the transistors do.
 - The comparator noise is an estimate from .noise, because ngspice has no
   periodic noise analysis.
 - The logic's delays are taken from its slow corner at every corner of the
   whole-circuit testbenches.
-

@@ -489,10 +489,14 @@ enob_bits (1.62 V)           9.669     9.719     9.592     9.0
 ============================ ========= ========= ========= =========
 
 The stretch row on DNL (0.5 LSB) is missed by 0.0001 LSB at tt (0.500082)
-and at ss_cold (0.500136, sample 5). At 18 conversions a code one extra
-count in a code is 1/18 LSB, so these are codes with nine counts above the
-average, and the figure sits on the limit to within the resolution of the
-record. The linearity runs of that sign-off took 57 CPU-s (ff_hot) to
+and at ss_cold (0.500136), both on sample 5 and both at code 512, which took
+9 conversions against about 18 on average. Sample 5 reads -0.234 mV of
+offset at VDD/2 and -0.422 mV at 0.625 VDD in ``fit_core``, a step of one
+188 uV bin of its second search, about 0.2 LSB at code 512, where the
+sample's own C8 and CBOOST mismatch adds the rest. At 18 conversions a code
+one count is 1/18 LSB, so the figure sits on the limit to within the
+resolution of the record, and the step itself is read only to within one
+bin (section 4.1). The linearity runs of that sign-off took 57 CPU-s (ff_hot) to
 68 CPU-s (ss_cold) for their fits on average.
 
 In the earlier runs every row was met, including the stretch rows (ENOB

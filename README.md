@@ -210,7 +210,9 @@ both at ss_cold.
 
 The datasheet is `doc/datasheet.rst`, and its plots are made by
 `scripts/plot_conversion.py`, `scripts/plot_linearity.py` and
-`scripts/layout_picture.py` through `make plots`. The review findings on the
+`scripts/layout_picture.py` through `make plots`, which needs matplotlib
+from PyPI (`python3 -m pip install matplotlib`). CI does not run it. The
+review findings on the
 plan and on each change of the architecture, with their fixes, are in
 `doc/design_review.rst`. Each design failure met so far has a short note in
 `doc/notes/`.
