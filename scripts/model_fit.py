@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Runs the benches that the model takes its parameters from, at the corner
 and mismatch sample of the signoff run that calls it, and writes the
-parameter file of the model. The offsets and capacitors come from the whole
-circuit's own instance, and the block benches run without mismatch.
+parameter file of the model. On a mismatch sample the offsets and
+capacitors come from the whole circuit's own instance, and the block benches
+run without mismatch.
 
     model_fit.py --params FILE [--work DIR]
 
