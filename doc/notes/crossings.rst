@@ -288,7 +288,50 @@ recharges every gate, and the next one is exact. This is the behaviour that
 the datasheet's rule describes. The shared P-side bootstrap still held 1.31 V
 after 100 ms.
 
-7 Not run
+7 Rerun after the driver match and the VALID delay
+--------------------------------------------------
+
+``make crossings`` was run again once the bottom-plate drivers had been
+matched on their two paths and VALID had gained its delay cell
+(whole-circuit design notes, section 8, and logic flow notes, section 5),
+on the circuits of the final CI run at commit 27c021d (schematic with the
+extracted comparator). The table below gives each row and target at every
+crossing.
+
+========================= ======= ======= ========== =========== ============
+Figure                    ss_hot  ff_cold ff_hot_low ss_pass_low ff_pass_high
+========================= ======= ======= ========== =========== ============
+noise_lsb                 0.171   0.130   0.181      0.125       0.181
+offset sigma, mV          1.147   1.141   1.144      1.133       1.147
+phase_margin_deg          127.9   128.4   127.9      128.4       128.4
+vcmt_error_mv             2.78    5.92    2.98       4.46        2.29
+idd_ua                    67.1    69.7    68.2       63.2        72.8
+startup_us                3.15    3.66    1.06       4.67        3.65
+ron_after_pause_ohm       188.5   71.3    129.9      134.8       97.3
+settle_ns (cdac_driver)   4.64    2.22    3.47       3.12        3.48
+device_v                  2.105   2.123   2.104      2.120       2.099
+========================= ======= ======= ========== =========== ============
+
+Every row that these testbenches hold was met except device_voltage, which
+is missed at every crossing as at the sign-off corners and is listed as out
+of reach. Its worst is now 2.123 V at ff_cold, against 2.109 V before the
+driver match. The drivers' settling stays far inside the 13 ns of the plan.
+The conversion at ss_hot and VIN = VDD/2 gave code 511 in 213.4 ns, with ten
+comparator clocks, 10.3 ns of settling before each, a common mode within
+0.0016 VDD of VDD/2, 0.179 mW, 0.63 mV of VCMT error and DEC 0.90 ns ahead
+of VALID. VDD/2 is the transition between codes 511 and 512, so either code
+is correct there, and the first run gave 512.
+
+The tracking pause at ss_cold gave the same result as before. The
+conversion after reset and the one after 1 ms of tracking gave 512 exactly
+(237.1 ns), the one after 100 ms gave 511 for an ideal 256, as the rule
+expects, and the next one gave 256 exactly. The top-plate reset drive had
+fallen to 0.40 V and the P-side drive to 1.31 V at the end of the long
+pause. The whole target took 17 min 15 s of wall time and 1,450 s of CPU
+time on 8 cores (``/usr/bin/time -v make crossings``, in the project's
+working tree rather than a fresh clone).
+
+8 Not run
 ---------
 
 ``ramp`` and ``testmode`` are not part of ``make crossings`` and were not run
