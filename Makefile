@@ -42,10 +42,10 @@ $(COSIM): $(RTL)
 # Generated netlists
 # ----------------------------------------------------------------------------
 
-netlists: circuits/cdac.spice
+netlists: circuits/cdac.spice circuits/cdac_array.spice
 
-circuits/cdac.spice: scripts/cdac_netlist.py
-	python3 scripts/cdac_netlist.py $@
+circuits/cdac.spice circuits/cdac_array.spice &: scripts/cdac_netlist.py
+	python3 scripts/cdac_netlist.py circuits
 
 # ----------------------------------------------------------------------------
 # Comparator layout

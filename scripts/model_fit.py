@@ -235,7 +235,7 @@ def unit_counts():
     for side in "pm":
         for name in CAPACITORS:
             counts[side + name] = halves[name[:-1] if name[-1] in "ab" and name[:-1] in halves else name]
-        counts["x" + side] = round(cdac_netlist.UNITS_TOTAL - cdac_netlist.TOP_WIRE_FF / cdac_netlist.UNIT_FF_TT)
+        counts["x" + side] = cdac_netlist.CX_UNITS
     return counts
 
 
