@@ -126,12 +126,8 @@ else
   echo "fit_core: the run ended after $&index decisions"
 end
 
-* Capacitors of this instance
-foreach name pboosta pboostb pc8a pc8b pc7a pc7b pc6a pc6b pc5a pc5b pc4a pc4b pc3a pc3b pc2a pc2b pc1a pc1b pc0a pc0b xp mboosta mboostb mc8a mc8b mc7a mc7b mc6a mc6b mc5a mc5b mc4a mc4b mc3a mc3b mc2a mc2b mc1a mc1b mc0a mc0b xm
-  let farad = @c.xcore.xdac.xarray.xc{$name}.c1[capacitance]
-  let femtofarad = farad * 1e15
-  echo "capacitor $name $&femtofarad"
-end
+* model_fit.py reads the capacitors of the array in a control block of its own,
+* since the extracted array holds one instance a unit.
 .endc
 
 .end

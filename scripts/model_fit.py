@@ -53,15 +53,112 @@ def inline(path, local):
     return lines
 
 
-def compose(deck, header, netlist, local=(), overrides=None):
+def compose(deck, header, netlist, local=(), overrides=None, control=()):
     """The run deck: the bench's title, the corner's header and cells, then
     the bench with its includes written out. overrides are .param lines put
-    last, so that they win over the bench's own defaults."""
+    last, so that they win over the bench's own defaults, and control is a
+    second control block that runs after the bench's own."""
     title, *body = inline(deck, local)
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
     extra = [f".param {name}={value}" for name, value in (overrides or {}).items()]
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *extra, ".end"]) + "\n"
+    block = [".control", *control, ".endc"] if control else []
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *extra, *block, ".end"]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+
+def subcircuit(netlist, name):
+    """Ports and element lines of one subcircuit of a netlist file, with
+    continuation lines joined."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError:
+        raise FitError(f"can't read the netlist {netlist}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, body = None, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if ports is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif words[0].lower() == ".ends":
+            return ports, body
+        elif not words[0].startswith("*"):
+            body.append(words)
+    raise FitError(f"{netlist} holds no complete subcircuit {name}")
+
+
+def farads(word):
+    """A SPICE capacitance such as 1.2e-15 or 1.2f."""
+    match = re.fullmatch(rf"({NUMBER})([a-zA-Z]*)", word)
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
+    if not match or match.group(2).lower() not in scale:
+        raise FitError(f"can't read the capacitance {word}")
+    return float(match.group(1)) * scale[match.group(2).lower()]
+
+
+def array_capacitors(netlist):
+    """The unit instances of each printed capacitor of cdac_array, and the
+    fixed coupling in fF of each bottom plate to its own top plate, from
+    the schematic or the extracted layout that the run simulates. Dummies
+    with both plates on VSS are left out."""
+    ports, body = subcircuit(netlist, "cdac_array")
+    tops = {"vdacp": "p", "vdacm": "m"}
+    names = {}
+    for side in "pm":
+        names.update({(side, f"{side}_{name}"): side + name for name in CAPACITORS})
+        names[(side, "VSS")] = "x" + side
+    units = {name: [] for name in names.values()}
+    coupling = {name: 0.0 for name in names.values()}
+    cross = 0.0
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "x" and "sky130_fd_pr__cap_mim_m3_1" in words:
+            top, bottom = words[1], words[2]
+            if top == bottom == "VSS":
+                continue
+            if top not in tops or (tops[top], bottom) not in names:
+                raise FitError(f"cdac_array holds a unit capacitor from {top} to {bottom}")
+            units[names[(tops[top], bottom)]].append(words[0].lower())
+        elif kind == "c" and len(words) >= 4:
+            pair = [word for word in words[1:3] if word in tops]
+            if len(pair) != 1:
+                continue
+            other = words[2] if words[1] == pair[0] else words[1]
+            name = names.get((tops[pair[0]], other))
+            value = farads(words[3]) * 1e15
+            if name and not name.startswith("x"):
+                coupling[name] += value
+            elif other not in ("VSS", *tops) and (("m" if tops[pair[0]] == "p" else "p"), other) in names:
+                cross += value
+        elif kind == "x":
+            raise FitError(f"cdac_array holds an instance that is no unit capacitor: {' '.join(words[:4])}")
+    empty = [name for name, found in units.items() if not found]
+    if empty:
+        raise FitError("cdac_array holds no unit capacitor of " + ", ".join(empty))
+    return units, coupling, cross
+
+
+def capacitor_reads(units, coupling, path):
+    """A control block that prints each capacitor of the run as the sum of
+    its instances' drawn values, mismatch included, plus its coupling."""
+    lines = []
+    for name, instances in units.items():
+        lines.append("let total = 0")
+        lines += [f"let total = total + @c.{path}.{instance}.c1[capacitance]" for instance in instances]
+        lines.append(f"let femtofarad = total * 1e15 + {coupling.get(name, 0.0):.6g}")
+        lines.append(f'echo "capacitor {name} $&femtofarad"')
+    return lines
 
 
 def mismatch_drawn(header):
@@ -299,10 +396,13 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
     # off (model notes, section 4). Without mismatch every deck holds the
     # same circuit, so the comparator testbench and fit_cdac give both at a
     # tenth of fit_core's cost.
+    units, coupling, cross = array_capacitors(netlist)
+    derived["array_cross_coupling_ff"] = cross
     if mismatch_drawn(header):
         check_expansion(ROOT / "benches/fit_core.sp", [ROOT / "benches/ramp.sp", ROOT / "benches/testmode.sp"])
         figures, capacitors, cpu["fit_core"] = run_deck(
-            "fit_core", compose(ROOT / "benches/fit_core.sp", header, netlist), work)
+            "fit_core", compose(ROOT / "benches/fit_core.sp", header, netlist,
+                                control=capacitor_reads(units, coupling, "xcore.xdac.xarray")), work)
         offset_bench = "fit_core"
     else:
         figures, capacitors, cpu["comparator_offset"] = run_deck(
@@ -331,7 +431,8 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
     # CDAC
     figures, nominal, cpu["fit_cdac"] = run_deck(
         "fit_cdac", compose(ROOT / "benches/fit_cdac.sp", header, netlist,
-                            overrides=NO_MISMATCH | ({"max_step": "0.1n"} if kickback else {})), work)
+                            overrides=NO_MISMATCH | ({"max_step": "0.1n"} if kickback else {}),
+                            control=capacitor_reads(units, coupling, "xdac.xarray")), work)
     if offset_bench == "comparator_offset":
         capacitors, capacitor_bench = nominal, "fit_cdac"
     else:
