@@ -130,12 +130,10 @@ limits file, copied exactly.
     schematic = "circuits/{cell}.spice"
     layout    = ""
 
-    # Without mismatch the schematic's DNL is rounding alone, near 1e-13 LSB.
     [[bench]]
-    name       = "cdac_array"
-    deck       = "benches/cdac_array.sp"
-    post       = "python3 scripts/array_dnl.py"
-    as_printed = ["dnl_lsb", "coupling_below_bit_units"]
+    name = "cdac_array"
+    deck = "benches/cdac_array.sp"
+    post = "python3 scripts/array_dnl.py"
 
     [[spec]]
     name    = "array_dnl"
