@@ -7,7 +7,7 @@ cdac_array: capacitance of every array net to both top plates
 * carries 1 V of AC, and the current of each top plate's source gives the
 * capacitance from the driven net to that plate, C = Im(I) / (2 pi f). With
 * the top plate itself driven, its own current gives its whole capacitance.
-* The unit's series resistance moves Im(I) by about (2 pi f R C)^2, far
+* A series resistance R in a unit moves Im(I) by about (2 pi f R C)^2, far
 * below the printed digits at 1 MHz.
 
 .param probe_hz = 1meg

@@ -20,7 +20,7 @@ net to that plate, C = Im(I) / (2 pi f). With a top plate itself driven, its
 own current, sign turned, is its whole capacitance: the array, Cx, the
 couplings to the other side and any wiring to VSS. A result is printed only
 from a plot that the analysis has just made, and a failed analysis prints
-``failed`` in its place. The unit's series resistance moves Im(I) by about
+``failed`` in its place. A series resistance R in a unit moves Im(I) by about
 (2 pi f R C)^2, which is far below the printed ten digits at 1 MHz.
 
 The deck prints one line for each driven net and top plate, as listed below.
@@ -149,13 +149,14 @@ The figures without mismatch at ss_cold and ff_hot are not made by the row
 above, which runs its eight samples at tt only. A [[goal]] cannot bring them
 in, because a goal reads figures of the run (such as
 ``spec.array_dnl.schematic``), and no run without mismatch exists for it to
-read. A ``signoff run --only goals`` of a goal on ``cdac_array.dnl_lsb``
-errs with "this run measured no figure cdac_array.dnl_lsb". A row at the
+read. A partial ``signoff run --only spec,goals`` with a goal on
+``cdac_array.dnl_lsb`` ended in the error "this run measured no figure
+cdac_array.dnl_lsb; it has spec.array_dnl.schematic". A row at the
 three corners without samples does make those runs, and signoff accepts it
 with no bound when it is a stretch row, which gates nothing and is printed as
 "measured (no limit)" with one value a corner in ``values.csv``. These rows
-set no limit, because the plan sets only the one row above on the array.
-Each needs a reason that says the array has no supply, because signoff
+set no limit, because the annex-dial architecture (section 6.4) sets only
+the one row above on the array. Each needs a reason that says the array has no supply, because signoff
 leaves a row unmeasured at corners that set a VDD that the deck never uses.
 
 ::
