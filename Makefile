@@ -48,37 +48,47 @@ circuits/cdac.spice circuits/cdac_array.spice &: scripts/cdac_netlist.py
 	python3 scripts/cdac_netlist.py circuits
 
 # ----------------------------------------------------------------------------
-# Comparator layout
+# Drawn cells: comparator and capacitor array
 # ----------------------------------------------------------------------------
 
 # PYTHON_EXE names a Python with the klayout module, as set on the design machine
 PYTHON_EXE ?= $(error PYTHON_EXE is not set: it must name a Python that has the klayout module)
 COMPARATOR := signoff/comparator.toml
 LAYOUT_GDS := $(BUILD)/layout/comparator.gds
+ARRAY      := signoff/cdac_array.toml
+ARRAY_GDS  := $(BUILD)/layout/cdac_array.gds
 
 .PHONY: layout drc lvs pex picture
 
 all: layout
 
 # The whole-circuit testbenches simulate the extracted comparator, so they
-# need the GDS. `make layout` always draws it again.
+# need the GDS. `make layout` always draws both cells again.
 layout:
 	$(PYTHON_EXE) layout/comparator.py $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/cdac_array.py $(ARRAY_GDS)
 
 $(LAYOUT_GDS): layout/comparator.py
 	$(PYTHON_EXE) layout/comparator.py $@
 
+$(ARRAY_GDS): layout/cdac_array.py scripts/cdac_netlist.py
+	$(PYTHON_EXE) layout/cdac_array.py $@
+
 drc: layout
 	signoff run $(COMPARATOR) --only drc
+	signoff run $(ARRAY) --only drc
 
 lvs: layout
 	signoff run $(COMPARATOR) --only lvs
+	signoff run $(ARRAY) --only lvs
 
 pex: layout
 	signoff extract $(COMPARATOR) comparator
+	signoff extract $(ARRAY) cdac_array
 
 picture: layout
 	$(PYTHON_EXE) scripts/layout_picture.py $(LAYOUT_GDS) doc/comparator_layout.png --width 360
+	$(PYTHON_EXE) scripts/layout_picture.py $(ARRAY_GDS) doc/cdac_array_layout.png --width 480
 
 # ----------------------------------------------------------------------------
 # Benches
