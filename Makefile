@@ -105,7 +105,7 @@ define check_number
 		|| { echo "make: $(1) must be a number, not '$(2)'"; exit 2; }
 endef
 
-convert: $(COSIM) $(LAYOUT_GDS)
+convert: $(COSIM) $(LAYOUT_GDS) $(ARRAY_GDS)
 	$(call check_corner)
 	$(call check_number,VDD,$(VDD))
 	$(call check_number,TEMP,$(TEMP))
@@ -117,11 +117,11 @@ convert: $(COSIM) $(LAYOUT_GDS)
 
 # Each input is converted on transistors and on the model fitted at the same
 # corner, and signoff judges both rows of every input.
-ramp: $(COSIM) $(LAYOUT_GDS)
+ramp: $(COSIM) $(LAYOUT_GDS) $(ARRAY_GDS)
 	$(call check_corner)
 	signoff sim $(CONFIG) ramp --corner $(CORNER_NAME) -j 3
 
-testmode: $(COSIM) $(LAYOUT_GDS)
+testmode: $(COSIM) $(LAYOUT_GDS) $(ARRAY_GDS)
 	@python3 -c 'import sys; v = int(sys.argv[1], 0); sys.exit(0 if 0 <= v < 1024 else 1)' '$(TCODE)' 2>/dev/null \
 		|| { echo "make: TCODE must be a 10-bit value, not '$(TCODE)'"; exit 2; }
 	signoff sim $(CONFIG) testmode --corner tt --samples 2 --at tcode=$$(python3 -c 'import sys; print(int(sys.argv[1], 0))' '$(TCODE)')
@@ -138,7 +138,7 @@ LINEARITY_SAMPLES ?= 10
 
 .PHONY: model linearity
 
-model: $(LAYOUT_GDS)
+model: $(LAYOUT_GDS) $(ARRAY_GDS)
 	$(call check_corner)
 	@mkdir -p $(MODEL_BUILD)
 	signoff sim $(CONFIG) model_fit --corner $(CORNER_NAME) --out $(MODEL_BUILD)/fit.$(CORNER) > $(MODEL_BUILD)/fit.$(CORNER).log 2>&1 \
@@ -149,7 +149,7 @@ model: $(LAYOUT_GDS)
 
 # Every row of the bench (dnl, inl, enob and the stretch rows) is printed as
 # signoff judges it, with the row's own supply and mismatch samples.
-linearity: $(LAYOUT_GDS)
+linearity: $(LAYOUT_GDS) $(ARRAY_GDS)
 	$(call check_corner)
 	@mkdir -p $(MODEL_BUILD)
 	signoff sim $(CONFIG) linearity --corner $(CORNER_NAME) --samples $(LINEARITY_SAMPLES) -j 3 \
@@ -212,7 +212,7 @@ crossing_pause: $(COSIM) netlists
 crossing_bench  = $(basename $*)
 crossing_corner = $(patsubst .%,%,$(suffix $*))
 
-$(CROSSING_LOGS)/%.log: crossing_force $(LAYOUT_GDS)
+$(CROSSING_LOGS)/%.log: crossing_force $(LAYOUT_GDS) $(ARRAY_GDS)
 	@mkdir -p $(CROSSING_LOGS)
 	signoff sim $(CROSSINGS) $(crossing_bench) --corner $(crossing_corner) -j $(CROSSING_JOBS) \
 		--out $(CROSSING_LOGS)/$* $(options.$(crossing_bench)) > $@ 2>&1 \
