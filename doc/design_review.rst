@@ -588,3 +588,74 @@ kept.
        at tt. The two causes found show near code 0 and above mid-scale
        with opposite signs.
      - decision_shift
+
+8 Review of the plan for the drawn array
+========================================
+
+The plan for drawing the unit-capacitor array as its own leaf cell, and the
+CI budget that came with it, were reviewed before the work began, with only
+the specification, the plan and the change in hand, by reading and hand
+calculation. The review found the pitch of 1.84 um by 2.48 um (capm.11
+exactly at its limit), the area of about 0.021 mm2 with dummies and the
+spread of the P and M totals (0.7 fF sigma from unit mismatch) sound. The
+four faults below were fixed in the plan before the array was drawn, and the
+last column names the run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 35
+     - The CPU budget was set for eight testbenches at a time, where each
+       costs about half again what it costs at two. The 101.6 CPU-minutes
+       measured at two become about 152 against a limit of 150, before the
+       drawn array puts about 4,450 kit capacitors, each with a mismatch
+       term of its own, into every whole-circuit run.
+     - major
+     - The budget is 180 CPU-minutes at eight at a time, about 120 at two.
+       One conversion is measured alone on one thread, and the array may be
+       signed off on an extraction with parallel units merged. The merged
+       extraction was not needed. Magic's extraction (4,484 instances)
+       gives one conversion at ss_cold 46.9 CPU-s, and a convert run with
+       its settling conversion 97.9 CPU-s, against 97.0 CPU-s on the
+       schematic array.
+     - the ramp and convert runs at ss_cold alone, CPU time of .ci/run
+   * - 36
+     - The attenuation was held to 0.50 within 0.01, which the schematic
+       already misses at ff_hot (0.491 at tt, about 0.487 with a fixed load
+       at the cap-low corner). The stated reason was also reversed, since a
+       lower attenuation widens the common-mode margin and shrinks the
+       comparator's LSB.
+     - minor
+     - The attenuation may lie from 0.47 to 0.53 at every corner, and Cx is
+       resized from the extracted load only where it leaves that range. It
+       stayed in range with Cx at 1015 units, so Cx was not resized.
+     - attenuation printed by convert at every corner; the array's
+       attenuation rows
+   * - 37
+     - A budget of 0.1 unit of coupling for each bottom-plate wire lets the
+       fifteen half nets below C8 add 1.5 LSB to the width of code 511.
+     - minor
+     - The budget is 0.1 unit for the sum over every net below a bit, at
+       ff_hot, and the array's extracted DNL covers it. The drawn array
+       keeps every unit's coupling alike, with shielded exits and bottom
+       plates of equal ends (capacitor array notes, section 5).
+     - array_dnl, array_dnl_nominal and array_coupling
+   * - 38
+     - Dropping every estimated wire load leaves the runs outside the
+       drawn cell at 0 fF, although the CDAC and core levels still need
+       estimates for them.
+     - minor
+     - Only the loads that the extraction covers left the netlist. The
+       top-plate runs keep 6 fF and the forty bottom-plate runs 4 fF each,
+       sized from the floorplan in the capacitor array notes, section 6.
+     - the CDAC level's netlist
+
+No change was made to the architecture in this work. The array was drawn
+as the plan describes it, and the whole-circuit testbenches simulate Magic's
+own extraction of it, so no further review was held.

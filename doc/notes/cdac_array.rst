@@ -136,10 +136,11 @@ The outer VSS rails (x = 14.50 um and 175.46 um) also reach the bottom edge.
 -----------------------
 
 The array has its own configuration, ``signoff/cdac_array.toml`` (kind
-analog, the three corners of the ADC, capacitance-only extraction). It holds
-no testbench yet. The runs below were made on the final layout, one after
-another on the shared machine, and each figure comes from the extracted
-layout unless marked otherwise.
+analog, the three corners of the ADC, capacitance-only extraction), whose
+testbench and rows are described in the array testbench notes. The runs
+below were made on the final layout while it was drawn, one after another on
+the shared machine, and each figure comes from the extracted layout unless
+marked otherwise.
 
 ===========================================================  ===============================================
 Run                                                          Result
@@ -219,8 +220,33 @@ Each failure below was met while drawing, with its cause and fix.
    dummies, which failed met4 spacing in both decks. It now overlaps the ties,
    which are on VSS as well.
 
-6 Planted fault
----------------
+6 Floorplan and the runs outside the array
+------------------------------------------
+
+The extraction covers the array's own wiring, so the estimated bottom-plate
+loads of 0.1 fF a unit and the 25 fF top-plate load left the CDAC level. The
+runs from the array's ports to the circuits around it are not drawn and keep
+estimates in ``scripts/cdac_netlist.py``, sized from the floorplan below at
+0.08 fF for each micrometre of run (a 100 um met4 run 1 um wide is about
+8 fF).
+
+=============================  ===========================================  ============  ========
+Run                            Floorplan                                    Length        Estimate
+=============================  ===========================================  ============  ========
+Top plate (CWP, CWM)           comparator below the array on the axis,      about 70 um   6 fF
+                               its inputs 20 um below vdacp and vdacm, the
+                               four top-plate switches and VCMT beside it
+Bottom plate (CB, 40 nets)     the pass devices and drivers of each side    about 50 um   4 fF
+                               in a row below the array's outer corner,
+                               under the twenty buses, each bus running
+                               down and along that row to its driver
+=============================  ===========================================  ============  ========
+
+The gate wiring of the twenty pass devices (50 fF and 60 fF) keeps its
+earlier estimate, because the row of pass devices did not move.
+
+7 Planted fault
+----------------
 
 ``tests/faults/cdac_array_strap.patch`` straps the C2A unit of row 27 onto
 the C7B exit of that row on both sides. LVS then finds C7B with 65 units
