@@ -149,14 +149,14 @@ def array_capacitors(netlist):
     return units, coupling, cross
 
 
-def capacitor_reads(units, coupling, path):
+def capacitor_reads(units, path):
     """A control block that prints each capacitor of the run as the sum of
-    its instances' drawn values, mismatch included, plus its coupling."""
+    its instances' drawn values, mismatch included."""
     lines = []
     for name, instances in units.items():
         lines.append("let total = 0")
         lines += [f"let total = total + @c.{path}.{instance}.c1[capacitance]" for instance in instances]
-        lines.append(f"let femtofarad = total * 1e15 + {coupling.get(name, 0.0):.6g}")
+        lines.append("let femtofarad = total * 1e15")
         lines.append(f'echo "capacitor {name} $&femtofarad"')
     return lines
 
@@ -349,12 +349,17 @@ def check_counts(capacitors, bench):
         raise FitError(f"{bench} printed capacitors that do not follow their unit counts: " + ", ".join(strays))
 
 
-def capacitor_parameters(capacitors, nominal, figures, vdd, bench="fit_core"):
+def capacitor_parameters(capacitors, nominal, figures, vdd, bench="fit_core", coupling=None):
     """Capacitors of the run's instance, and the parasitic of each top plate
     from the step under CBOOST B of the nominal array, which fit_cdac prints
-    with mismatch switched off."""
+    with mismatch switched off. The drawn values must follow their unit
+    counts before each bottom plate's fixed coupling to its top plate is
+    added."""
     check_counts(capacitors, bench)
     check_counts(nominal, "fit_cdac")
+    extra = coupling or {}
+    capacitors = {name: value + extra.get(name, 0.0) for name, value in capacitors.items()}
+    nominal = {name: value + extra.get(name, 0.0) for name, value in nominal.items()}
     step_p, step_m = need(figures, ["step_p_boost_v", "step_m_boost_v"], "fit_cdac")
     parameters = {}
     for side in "pm":
@@ -402,7 +407,7 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
         check_expansion(ROOT / "benches/fit_core.sp", [ROOT / "benches/ramp.sp", ROOT / "benches/testmode.sp"])
         figures, capacitors, cpu["fit_core"] = run_deck(
             "fit_core", compose(ROOT / "benches/fit_core.sp", header, netlist,
-                                control=capacitor_reads(units, coupling, "xcore.xdac.xarray")), work)
+                                control=capacitor_reads(units, "xcore.xdac.xarray")), work)
         offset_bench = "fit_core"
     else:
         figures, capacitors, cpu["comparator_offset"] = run_deck(
@@ -432,12 +437,12 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
     figures, nominal, cpu["fit_cdac"] = run_deck(
         "fit_cdac", compose(ROOT / "benches/fit_cdac.sp", header, netlist,
                             overrides=NO_MISMATCH | ({"max_step": "0.1n"} if kickback else {}),
-                            control=capacitor_reads(units, coupling, "xdac.xarray")), work)
+                            control=capacitor_reads(units, "xdac.xarray")), work)
     if offset_bench == "comparator_offset":
         capacitors, capacitor_bench = nominal, "fit_cdac"
     else:
         capacitor_bench = "fit_core"
-    capacitor_values, totals = capacitor_parameters(capacitors, nominal, figures, vdd, capacitor_bench)
+    capacitor_values, totals = capacitor_parameters(capacitors, nominal, figures, vdd, capacitor_bench, coupling)
     take({name: value for name, value in capacitor_values.items() if "parasitic" not in name}, capacitor_bench)
     take({name: value for name, value in capacitor_values.items() if "parasitic" in name}, "fit_cdac")
     taus = need(figures, [f"track_tau_ns_{point}" for point in ("05", "25", "50", "75", "95")], "fit_cdac")
@@ -450,7 +455,7 @@ def fit(header, netlist, work, vdd, temp, kickback=False):
         for name in ("kickback_high_mv", "kickback_high_cm_frac"):
             derived[name] = need(figures, [name], "fit_cdac")[0]
     for side, total in totals.items():
-        array = sum(capacitors[side + name] for name in CAPACITORS)
+        array = sum(capacitor_values[f"cap_{side}_{name}_ff"] for name in CAPACITORS)
         derived[f"a_{side}"] = array / total
         derived[f"total_{side}_ff"] = total
         take({f"top_noise_{side}_uv": 1e6 * math.sqrt(BOLTZMANN * (temp + 273.15) / (total * 1e-15))}, "fit_cdac (kT/C)")

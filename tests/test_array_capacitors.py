@@ -55,12 +55,12 @@ class ArrayCapacitorTest(unittest.TestCase):
         self.assertAlmostEqual(cross, 0.04)
 
     def test_reads_sum_every_unit(self):
-        units, coupling, _ = self.read(array_text(extra=["Cw0 vdacm m_boostb 2e-15"], units=3))
-        lines = model_fit.capacitor_reads(units, coupling, "xcore.xdac.xarray")
+        units, _, _ = self.read(array_text(units=3))
+        lines = model_fit.capacitor_reads(units, "xcore.xdac.xarray")
         block = "\n".join(lines)
         self.assertEqual(block.count("[capacitance]"), 3 * 42)
         self.assertIn("let total = total + @c.xcore.xdac.xarray.x0.c1[capacitance]", block)
-        self.assertIn("let femtofarad = total * 1e15 + 2", block)
+        self.assertIn("let femtofarad = total * 1e15", block)
         self.assertEqual(block.count('echo "capacitor '), 42)
 
     def test_missing_net_fails(self):

@@ -204,6 +204,25 @@ class FitTest(unittest.TestCase):
         self.assertNotAlmostEqual(swapped["cap_m_parasitic_ff"], 70.0, places=1)
         self.assertAlmostEqual(swapped["cap_p_c8a_ff"], 3.0 * 128)
 
+    def test_coupling_added_after_the_count_check(self):
+        # A coupling of a seventh of a unit on every bottom plate would put
+        # Cx outside the count check's 10 % if it were checked after it.
+        unit = 2.0
+        coupling = {name: 0.3 * count for name, count in model_fit.unit_counts().items() if not name.startswith("x")}
+        values = capacitors(unit=unit)
+        vdd = 1.98
+        drawn = unit * (1024 + 1015) + 0.3 * 1024
+        figures = {"step_p_boost_v": vdd * (values["pboostb"] + 0.3 * 256) / (drawn + 60.0),
+                   "step_m_boost_v": vdd * (values["mboostb"] + 0.3 * 256) / (drawn + 50.0)}
+        parameters, totals = model_fit.capacitor_parameters(values, values, figures, vdd, coupling=coupling)
+        self.assertAlmostEqual(parameters["cap_p_c8a_ff"], 2.3 * 128)
+        self.assertAlmostEqual(parameters["cap_m_c0b_ff"], 2.3)
+        self.assertAlmostEqual(parameters["cap_p_x_ff"], 2.0 * 1015)
+        self.assertAlmostEqual(parameters["cap_p_parasitic_ff"], 60.0, places=6)
+        self.assertAlmostEqual(totals["m"], drawn + 50.0, places=6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.capacitor_parameters({**values, "pc8a": 2.3 * 128 * 1.2}, values, figures, vdd, coupling=coupling)
+
     def test_step_of_wrong_sign(self):
         figures = {"step_p_boost_v": 0.2, "step_m_boost_v": -0.2}
         with self.assertRaises(model_fit.FitError):

@@ -159,8 +159,10 @@ CPU time, user plus system. Earlier runs are listed in the CI run time notes.
 The project needs `signoff`, the sign-off command installed on the design
 machine (`signoff help`). It runs every testbench of `signoff/annex_dial.toml`
 at the corners and mismatch samples of the specification and holds each figure
-to its limit, and `signoff/comparator.toml` checks the drawn comparator (DRC,
-LVS, extraction and its noise on the extracted netlist). Only a run whose last
+to its limit. `signoff/comparator.toml` checks the drawn comparator (DRC,
+LVS, extraction and its noise on the extracted netlist), and
+`signoff/cdac_array.toml` the drawn capacitor array (DRC, LVS, extraction and
+the DNL of its extracted ratios). Only a run whose last
 line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed
 only on the items listed in `signoff/pending`, which also lists every part not
 built yet.
@@ -196,7 +198,7 @@ TCODE are checked before anything is simulated.
 | `make linearity CORNER=ss`    | DNL, INL and ENOB on the model, ten mismatch samples                          |
 | `make logic`                  | self-checking logic testbench around the model and the Icarus reset test     |
 | `make flow`                   | the logic through the stock OpenROAD flow, and its delays for the testbenches |
-| `make layout drc lvs pex`     | draws, checks and extracts the comparator (`PYTHON_EXE` has klayout)         |
+| `make layout drc lvs pex`     | draws, checks and extracts the comparator and the array (`PYTHON_EXE` has klayout) |
 | `make plots`                  | the datasheet's plots from the runs named in the datasheet                   |
 | `make crossings`              | every block testbench at the five crossing corners, outside CI               |
 
