@@ -275,8 +275,9 @@ logic:
 
 # The plots come from the sign-off run of make signoff (or .ci/run): the
 # ss_cold conversion at VDD/2 and the ss_cold linearity records of sample
-# PLOT_SAMPLE, the worst for DNL.
-PLOT_SAMPLE   ?= 1
+# PLOT_SAMPLE, which in the final run was the worst for INL at ss_cold and
+# for DNL over every corner.
+PLOT_SAMPLE   ?= 6
 PLOT_RUN      := $(BUILD)/signoff/annex_dial/spec
 PLOT_CONVERT  := $(PLOT_RUN)/convert/ss_cold_vin_frac_0.5/conversion.dat
 PLOT_RECORD   := $(PLOT_RUN)/linearity/ss_cold_sample_$(PLOT_SAMPLE)
@@ -289,7 +290,7 @@ plots: picture
 		[ -f $$record ] || { echo "make: $$record is missing; run make signoff first"; exit 1; }; \
 	done
 	python3 scripts/plot_conversion.py $(PLOT_CONVERT) doc/conversion_ss_cold.png --vdd 1.62 \
-		--title "sign-off run, convert at ss_cold, VIN = VDD/2 (schematic, extracted comparator)"
+		--title "sign-off run, convert at ss_cold, VIN = VDD/2 (schematic, extracted comparator and array)"
 	python3 scripts/plot_linearity.py density $(PLOT_RECORD)/density.txt doc/dnl_inl_ss_cold.png \
 		--title "sign-off run, linearity at ss_cold, sample $(PLOT_SAMPLE) (model)"
 	python3 scripts/plot_linearity.py spectrum $(PLOT_SPECTRUM)/spectrum.txt doc/spectrum_ss_cold.png \

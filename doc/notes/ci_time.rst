@@ -9,7 +9,7 @@ CI run time
 1 Testbenches side by side
 ==========================
 
-``.ci/run`` builds the logic and the comparator layout, runs the unit tests
+``.ci/run`` builds the logic and both drawn layouts, runs the unit tests
 and then ``signoff run`` on each configuration in ``signoff/``. The sign-off
 run takes ``SIGNOFF_JOBS`` testbenches at a time, one ngspice thread each.
 The Makefile sets it to the number of cores (``nproc``), because CI runs on
@@ -35,7 +35,17 @@ c2015af     eight                   --         7,948        longer fit, wall not
 2b18a1a     two                     51 min 08  6,094        cheaper fits, see below
 075a47c     six, and two others     35 min 54  11,866       fit_core in every fit
 27c021d     eight                   21 min 55  9,510        fit_core on samples only
+3a7a1a8     eight                   about 22   --           first on the drawn array,
+                                                            failed, CPU not kept
+0b16ce0     eight                   22 min 38  9,633        extracted array
 =========== ======================= ========== ============ ==========================
+
+The run at 3a7a1a8 stopped in the ADC's configuration, because every model
+fit at ff_hot failed its check of the capacitors against their unit counts
+(note on the real-number model, section 4.3). Its spec group took 1,203 s of
+wall time, and the later configurations did not run. In the run at 0b16ce0
+the ADC's spec group took 1,225 s, the array's whole configuration about
+16 s and the comparator's about 27 s.
 
 Three changes took the run at 2b18a1a below the one at 0f04e53. Two
 testbenches side by side instead of four took the ramp conversion at tt and
@@ -76,7 +86,24 @@ shared bootstrap, plain drivers, tied halves              76.7      ``make conve
 flow delays, M-side gating, fifteen plain delay stages    194.5     ``make convert`` at ss_cold, idle
 final loaded tenth stage of the clock delay               135       ``signoff sim ... convert``, four
                                                                     at a time, vin_frac = 1.0
+driver match and VALID delay, schematic array             97.0      ``signoff sim ... convert``, alone,
+                                                                    vin_frac = 0.5
+the same, flat stand-in of 4,458 unit instances           90.7      as above, other runs beside it
+extracted array (4,484 unit instances) and comparator     97.9      as above, alone
 ========================================================= ========= =====================================
 
 The ``make convert`` runs were ``/usr/bin/time -v make convert VIN=0.81
 CORNER=ss VDD=1.62 TEMP=-40``.
+
+The stand-in gave every unit of the array its own kit instance, as Magic's
+extraction does, with made-up couplings. Its run showed that the 4,450 or so
+instances cost no more than the run's spread, so the array is signed off on
+Magic's own extraction and no extraction with merged units was written.
+
+The convert run holds two conversions. One conversion alone is the
+transistor run of the ramp testbench, which converts the first sample after
+reset. At ss_cold and code 511 on the extracted array and comparator it took
+46.9 CPU-s (``/usr/bin/time -v signoff sim signoff/annex_dial.toml ramp
+--corner ss_cold --samples 0 --at vin_frac=0.49951171875``, alone, one
+thread), against the plan's 1.5 CPU-minutes. In the final CI run the ramp
+conversions took 46 to 63 CPU-s each at eight testbenches a time.

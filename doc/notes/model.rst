@@ -155,7 +155,7 @@ every figure that the fit takes. The decks are the following.
   the level that the search set at the VALID edge before it. Seven decisions
   bisect 12 mV at VDD/2 and the last three bisect 1.5 mV around that trip at
   0.625 VDD, which resolves 94 uV and 188 uV (section 4.1). The capacitors
-  of the array are printed from the run.
+  of the array are read from the run (section 4.3).
 - ``benches/fit_comparator.sp``: the decisions of ``comparator_noise``
   without its held instances. On a 20 ps record that took the transient
   from 17 CPU-s to 3 CPU-s at tt. It gives both decision times and the
@@ -164,8 +164,8 @@ every figure that the fit takes. The decks are the following.
   ``comparator_noise``, integrated up to 1/(2 T_int) from
   ``fit_comparator``.
 - ``benches/fit_cdac.sp``: the CDAC level with the comparator and its loads
-  on the top plates. The capacitors are printed from the run and must follow
-  their unit counts within 10 %, as must those of ``fit_core``. A ramp of VIN
+  on the top plates. The capacitors are read from the run (section 4.3) and
+  must follow their unit counts within 10 %, as must those of ``fit_core``. A ramp of VIN
   over 100 ns gives the lag of the charge-weighted P bottom plates, and
   tau = lag/slope. After sampling at VDD/2, CBOOST B steps both plates
   together from near VDD/2, which sets each total. The parasitic is that
@@ -356,6 +356,33 @@ voltages and not from the circuit.
 
 The noise estimate is taken at each corner's own supply. The specification's
 row holds it at 1.62 V (``comparator_noise``).
+
+4.3 Capacitors of the drawn array
+---------------------------------
+
+The testbenches simulate Magic's extraction of the drawn array, which holds
+every unit as its own kit instance with its own mismatch draw, and fixed
+coupling capacitors between nets. The fit reads the cell ``cdac_array`` from
+the netlist that signoff gives the run, groups the unit instances by their
+two nets, and appends a control block to ``fit_core`` and ``fit_cdac`` that
+sums the drawn value of every unit of each capacitor from the run, mismatch
+included. Dummies with both plates on VSS are left out, and a unit on any
+other pair of nets stops the fit. The sums must follow their unit counts
+within 10 %. Each bottom plate's coupling to its own top plate (0.255 fF a
+unit on the present layout) is then added to its capacitor, because it moves
+charge onto the top plate when the plate switches. The couplings of a top
+plate to VSS and to the substrate stay in the parasitic of the CBOOST B step,
+and the couplings of a bottom plate to the other side's top plate are
+recorded as ``array_cross_coupling_ff`` and left out. The extraction holds
+none (0 fF in every fit of the final CI run at commit 0b16ce0).
+
+The first CI run on the drawn array (commit 3a7a1a8) added the couplings
+before the count check. At ff_hot the unit is 1.98 fF and a bottom plate's
+coupling 0.255 fF, so Cx, which carries none, fell 11 % below the median unit
+and every fit at ff_hot stopped. The check now runs on the drawn values
+alone, and the couplings are added after it. ``signoff sim
+signoff/annex_dial.toml model_fit --corner ff_hot --samples 2`` then fitted
+the corner and both samples, with model_array_dnl at 0.050 LSB.
 
 5 Agreement with the transistors
 ================================

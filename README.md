@@ -73,11 +73,12 @@ section. The datasheet collects the results for a user of the macro.
 
 The figures below are the worst over the corners, inputs and mismatch samples
 of each row, from the final `signoff run` of CI (`.ci/run`, run once in a
-fresh clone at commit 27c021d). The source column says what was simulated:
-the transistor schematics with the comparator's extracted layout and the SAR
-logic in d_cosim (schematic), the comparator's extracted layout (extracted),
-the real-number model fitted at the same corner on the circuit's own
-mismatch instance (model), or the logic's flow and Icarus testbenches
+fresh clone at commit 0b16ce0). The source column says what was simulated:
+the transistor schematics with the extracted layouts of the comparator and
+the capacitor array and the SAR logic in d_cosim (schematic), the
+comparator's extracted layout (extracted), the real-number model fitted at
+the same corner on the circuit's own mismatch instance, with the extracted
+array's capacitors (model), or the logic's flow and Icarus testbenches
 (logic). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and
 ff_hot (1.98 V, 85 C).
 
@@ -85,19 +86,19 @@ ff_hot (1.98 V, 85 C).
 |--------------------------------|-----------------------------------------------|------------|----------------|-----------------------|-----------|
 | function_typical               | code error, eight inputs                      | ≤ 1 LSB    | 0 LSB          | every input           | schematic |
 | function_corners               | code error, eight inputs                      | ≤ 2 LSB    | 0 LSB          | every input           | schematic |
-| conversion_time                | sampling edge to DONE                         | ≤ 350 ns   | 241.7 ns       | ss_cold, VIN=VDD/2    | schematic |
-| cm_window                      | comparator common mode, \|Vcm - VDD/2\| / VDD | ≤ 0.16666  | 0.1263         | ss_cold, VIN=VDD      | schematic |
-| power                          | supply and reference at 2 MS/s                | ≤ 0.6 mW   | 0.216 mW       | tt, VIN=0             | schematic |
-| testmode_offset                | test-mode offset against direct offset        | ≤ 1 LSB    | 0.063 LSB      | tt, sample 1 of 2     | schematic |
+| conversion_time                | sampling edge to DONE                         | ≤ 350 ns   | 241.3 ns       | ss_cold, VIN=VDD/2    | schematic |
+| cm_window                      | comparator common mode, \|Vcm - VDD/2\| / VDD | ≤ 0.16666  | 0.1251         | ss_cold, VIN=VDD      | schematic |
+| power                          | supply and reference at 2 MS/s                | ≤ 0.6 mW   | 0.230 mW       | tt, VIN=0             | schematic |
+| testmode_offset                | test-mode offset against direct offset        | ≤ 1 LSB    | 0.094 LSB      | tt, sample 1 of 2     | schematic |
 | comparator_noise               | input-referred noise at 1.62 V (.noise)       | ≤ 0.35 LSB | 0.181 LSB      | ff_hot                | extracted |
 | comparator_offset_sigma        | offset sigma, 20 mismatch samples             | ≤ 5 mV     | 1.147 mV       | ff_hot                | extracted |
 | vcm_buffer_phase_margin        | unity-gain phase margin, real load            | ≥ 60 deg   | 127.3 deg      | ss_cold               | schematic |
 | model_agreement                | model against transistors, eight inputs       | ≤ 1 LSB    | 0 LSB          | every input           | model     |
-| dnl                            | largest DNL, ten mismatch samples             | ≤ 0.9 LSB  | 0.500 LSB      | ss_cold, sample 5     | model     |
-| inl                            | largest INL, ten mismatch samples             | ≤ 1.0 LSB  | 0.489 LSB      | tt, sample 3          | model     |
-| enob                           | 0.97 MHz, -0.5 dBFS, 1.62 V                   | ≥ 9.0 bit  | 9.592 bit      | ff_hot, sample 5      | model     |
-| enob_stretch                   | as enob                                       | ≥ 9.3 bit  | 9.592 bit      | ff_hot, sample 5      | model     |
-| dnl_stretch                    | as dnl                                        | ≤ 0.5 LSB  | 0.50014 missed | ss_cold, sample 5     | model     |
+| dnl                            | largest DNL, ten mismatch samples             | ≤ 0.9 LSB  | 0.389 LSB      | ff_hot, sample 6      | model     |
+| inl                            | largest INL, ten mismatch samples             | ≤ 1.0 LSB  | 0.473 LSB      | ss_cold, sample 6     | model     |
+| enob                           | 0.97 MHz, -0.5 dBFS, 1.62 V                   | ≥ 9.0 bit  | 9.589 bit      | ff_hot, sample 6      | model     |
+| enob_stretch                   | as enob                                       | ≥ 9.3 bit  | 9.589 bit      | ff_hot, sample 6      | model     |
+| dnl_stretch                    | as dnl                                        | ≤ 0.5 LSB  | 0.389 LSB      | ff_hot, sample 6      | model     |
 | logic_failures                 | failed checks of the logic testbench          | 0          | 0              |                       | logic     |
 | logic_coverage                 | conversions checked                           | ≥ 1024     | 1030           |                       | logic     |
 | logic_reset                    | unknown outputs after reset                   | 0          | 0              |                       | logic     |
@@ -107,51 +108,68 @@ ff_hot (1.98 V, 85 C).
 | flow_hold_fast                 | hold slack, fast corner                       | ≥ 0 ns     | 0.295 ns       |                       | logic     |
 | flow_derate                    | derate read back from the timing              | ≥ 5 %      | 5 %            |                       | logic     |
 | flow_route                     | detailed-route DRC and antenna violations     | 0          | 0              |                       | logic     |
-| vcmt_kick (own)                | VCMT error at sampling, opposite prior input  | ≤ 10 mV    | 2.17 mV        | ff_hot, VIN=0         | schematic |
-| dec_lead (own)                 | DEC settled ahead of VALID, every decision    | ≥ 0.3 ns   | 0.420 ns       | ff_hot, VIN=VDD       | schematic |
+| vcmt_kick (own)                | VCMT error at sampling, opposite prior input  | ≤ 10 mV    | 2.37 mV        | ff_hot, VIN=0         | schematic |
+| dec_lead (own)                 | DEC settled ahead of VALID, every decision    | ≥ 0.3 ns   | 0.422 ns       | ff_hot, VIN=VDD/2     | schematic |
 | model_agreement_mismatch (own) | model against transistors, two samples        | ≤ 1 LSB    | 0 LSB          | tt, every input       | model     |
 | model_array_dnl (own)          | DNL of the fitted array, noise set to zero    | ≤ 0.5 LSB  | 0.050 LSB      | ss_cold               | model     |
-| tracking_hold (own)            | P-array on-resistance after 1 ms of tracking  | ≤ 1000 ohm | 129.8 ohm      | ss_cold               | schematic |
+| tracking_hold (own)            | P-array on-resistance after 1 ms of tracking  | ≤ 1000 ohm | 121.3 ohm      | ss_cold               | schematic |
 | decision_shift (own)           | trip of a held decision, codes 3 and 768      | ≤ 0.25 LSB | 0.156 LSB      | tt, code 768          | schematic |
-| device_voltage (own)           | largest voltage across an own MOS, 1.98 V     | ≤ 1.98 V   | 2.116 V open   | tt                    | schematic |
+| device_voltage (own)           | largest voltage across an own MOS, 1.98 V     | ≤ 1.98 V   | 2.094 V open   | ff_hot                | schematic |
 
 The power row reads the supply and reference currents of the transistor
 circuit, in which the logic runs in d_cosim and draws nothing. The routed
 logic draws 0.078 mW at tt and 2 MS/s by OpenROAD's estimate (`make flow`,
-activity in the logic flow notes, section 4), so the macro draws 0.294 mW
+activity in the logic flow notes, section 4), so the macro draws 0.308 mW
 in all. The whole-circuit testbenches give the logic's outputs the routed
 logic's slow-corner delays (`benches/logic_delay.spice`, written by `make
-flow`).
+flow`). The attenuation from a bottom plate to the comparator, which convert
+prints, lies from 0.480 (ff_hot) to 0.491 (ss_cold) on the extracted array,
+inside the plan's 0.47 to 0.53, so Cx keeps its 1015 units.
 
 `signoff/annex_dial.toml` ends SIGNOFF OPEN, because one row of the
 project's own is not met. The largest voltage across a MOS device exceeds
 1.98 V by about 0.1 V for about a nanosecond at edges. Four attempts,
 recorded under `doc/records/` and in the note on the sampling switches and
-bottom-plate drivers (section 5), brought it from 2.134 V to 2.097 V, and
-the matched bottom-plate drivers, which remove the decision shift above
-mid-scale, raised it to 2.116 V. The row carries those records as out of
-reach and stands in `signoff/pending` with its figure. The stretch row
-dnl_stretch, which gates nothing, is missed by 0.0001 LSB on two of its 30
-values and is listed there too. The four planted faults each fail their
-item: the shared bootstrap capacitor a tenth as wide fails tracking_hold, C8
-four units short in the CDAC generator fails model_array_dnl, a test-mode
-mask one bit too wide in the logic fails logic_failures, and in the
-comparator's configuration one tail source strip left unconnected and the
-input pair a tenth as wide in the schematic both fail LVS.
+bottom-plate drivers (section 5), brought it from 2.134 V to 2.097 V, the
+matched bottom-plate drivers, which remove the decision shift above
+mid-scale, raised it to 2.116 V, and on the extracted array it reads
+2.094 V. The row carries those records as out of reach and stands in
+`signoff/pending` with its figure. The four planted faults of this
+configuration each fail their item: the shared bootstrap capacitor a tenth as
+wide fails tracking_hold, C8 written and drawn as 112 units a half fails
+model_array_dnl, and a test-mode mask one bit too wide in the logic fails
+logic_failures.
 
 The comparator's own configuration, `signoff/comparator.toml`, ends SIGNOFF
 PASS in the same CI run: no DRC error in either deck, an LVS match, and
 comparator_noise met on the extracted layout (0.171 LSB at worst, at ff_hot).
-The drawn comparator is 12.76 um by 36.63 um (467.4 um2) and carries 87.6 fF
-of extracted wiring capacitance. The noise figures of the two configurations
-come from two extractions of the same layout, and the difference between them
-was not examined. The cdac_driver and vcm_buffer_settle testbenches carry no
-row, so `signoff run` does not run them, and their figures in the notes come
-from `signoff sim`.
+Its two planted faults, one tail source strip left unconnected and the input
+pair a tenth as wide in the schematic, both fail LVS. The drawn comparator
+is 12.76 um by 36.63 um (467.4 um2) and carries 87.6 fF of extracted wiring
+capacitance. The noise figures of the two configurations come from two
+extractions of the same layout, and the difference between them was not
+examined. The cdac_driver and vcm_buffer_settle testbenches carry no row, so
+`signoff run` does not run them, and their figures in the notes come from
+`signoff sim`.
+
+The capacitor array's configuration, `signoff/cdac_array.toml`, ends SIGNOFF
+PASS in the same run: no DRC error in either deck, an LVS match, and the
+largest DNL of the extracted array's ratios 0.220 LSB over eight mismatch
+samples at tt (limit 0.5 LSB, the project's own row). Without mismatch the
+ratios give at most 0.008 LSB, the P and M top-plate totals are equal, the
+array alone attenuates by 0.491 to 0.496, and the couplings below any bit
+sum to at most 0.007 unit. Its planted fault, one C2A unit strapped onto the
+C7B exit, fails LVS. The array is 189.96 um by 151.08 um (28,699 um2) with
+its dummies and carries 4,619 fF of extracted wiring capacitance.
+
+One whole-circuit conversion at ss_cold on the extracted array and
+comparator took 46.9 CPU-s, measured alone on one thread (the transistor run
+of `signoff sim signoff/annex_dial.toml ramp --corner ss_cold --samples 0`
+at code 511), against the plan's 1.5 CPU-minutes.
 
 The final CI run (`/usr/bin/time -v .ci/run` in a fresh clone with an empty
-HOME, at commit 27c021d, eight testbenches at a time) exited 0 after
-21 min 55 s of wall time on 8 cores and took 9,510 s (158.5 CPU-minutes) of
+HOME, at commit 0b16ce0, eight testbenches at a time) exited 0 after
+22 min 38 s of wall time on 8 cores and took 9,633 s (160.6 CPU-minutes) of
 CPU time, user plus system. Earlier runs are listed in the CI run time notes.
 
 ## 3 Sign-off
