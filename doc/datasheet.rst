@@ -47,9 +47,9 @@ The macro is an analog core and a logic block, as drawn below.
    EX_CLK, RST_N, TM, TCODE --> sar_logic (SystemVerilog) --> DOUT[9:0], DONE, TDEC
 
 The analog blocks are transistor circuits on nfet_01v8, pfet_01v8,
-cap_mim_m3_1 and res_high_po. The comparator is drawn, and every
-whole-circuit result below simulates its extracted layout with the other
-blocks as schematics. sar_logic is synthesisable SystemVerilog.
+cap_mim_m3_1 and res_high_po. The comparator and the unit-capacitor array
+are drawn, and every whole-circuit result below simulates their extracted
+layouts with the other blocks as schematics. sar_logic is synthesisable SystemVerilog.
 
 3 Pins
 ======
@@ -101,14 +101,14 @@ resistors and capacitors, 1.98 V, 85 C).
 ============================
 
 The table below holds every row of the final sign-off run of CI
-(``.ci/run`` at commit 27c021d, in a fresh clone), worst over its corners,
+(``.ci/run`` at commit 0b16ce0, in a fresh clone), worst over its corners,
 inputs and mismatch samples. The source column says what was simulated: the
-transistor schematics with the comparator's extracted layout (schematic), the
-comparator's extracted layout alone (extracted), the real-number model fitted
-at the same corner (model), or the logic's flow and testbench (logic). The
-rows marked own are the project's own, and the others are the
-specification's. Two rows are not met, the DNL stretch row and the device
-voltage (section 10).
+transistor schematics with the extracted layouts of the comparator and the
+capacitor array (schematic), the comparator's or the array's extracted
+layout alone (extracted), the real-number model fitted at the same corner
+from the extracted array (model), or the logic's flow and testbench (logic).
+The rows marked own are the project's own, and the others are the
+specification's. One row is not met, the device voltage (section 10).
 
 =========================== ====================================== ============ ============ ========================== =========
 Parameter                   Condition                              Limit        Value        Worst at                   Source
@@ -116,27 +116,28 @@ Parameter                   Condition                              Limit        
 Resolution                                                         10 bit       10 bit
 Code error                  eight inputs over the range, tt        ≤ 1 LSB      0 LSB        every input                schematic
 Code error                  eight inputs, every corner             ≤ 2 LSB      0 LSB        every input                schematic
-Conversion time             sampling edge to DONE, 2 MS/s          ≤ 350 ns     241.7 ns     ss_cold, VIN = VDD/2       schematic
-Comparator common mode      abs(Vcm - VDD/2) / VDD, every decision ≤ 0.16666    0.1263       ss_cold, VIN = VDD         schematic
-DNL                         ten mismatch samples                   ≤ 0.9 LSB    0.500 LSB    ss_cold, sample 5          model
-INL                         ten mismatch samples                   ≤ 1.0 LSB    0.489 LSB    tt, sample 3               model
-ENOB                        0.97 MHz, -0.5 dBFS, 1.62 V            ≥ 9.0 bit    9.592 bit    ff_hot, sample 5           model
-ENOB, stretch               as above                               ≥ 9.3 bit    9.592 bit    ff_hot, sample 5           model
-DNL, stretch                ten mismatch samples                   ≤ 0.5 LSB    0.500136 LSB ss_cold, sample 5, not met model
+Conversion time             sampling edge to DONE, 2 MS/s          ≤ 350 ns     241.3 ns     ss_cold, VIN = VDD/2       schematic
+Comparator common mode      abs(Vcm - VDD/2) / VDD, every decision ≤ 0.16666    0.1251       ss_cold, VIN = VDD         schematic
+DNL                         ten mismatch samples                   ≤ 0.9 LSB    0.389 LSB    ff_hot, sample 6           model
+INL                         ten mismatch samples                   ≤ 1.0 LSB    0.473 LSB    ss_cold, sample 6          model
+ENOB                        0.97 MHz, -0.5 dBFS, 1.62 V            ≥ 9.0 bit    9.589 bit    ff_hot, sample 6           model
+ENOB, stretch               as above                               ≥ 9.3 bit    9.589 bit    ff_hot, sample 6           model
+DNL, stretch                ten mismatch samples                   ≤ 0.5 LSB    0.389 LSB    ff_hot, sample 6           model
 Model against transistors   eight ramp inputs, every corner        ≤ 1 LSB      0 LSB        every input                model
 Comparator noise            .noise estimate, 1.62 V                ≤ 0.35 LSB   0.181 LSB    ff_hot                     extracted
 Comparator offset sigma     20 mismatch samples                    ≤ 5 mV       1.147 mV     ff_hot                     extracted
-Test-mode offset reading    against the direct offset, 2 samples   ≤ 1 LSB      0.0625 LSB   tt, sample 1               schematic
-Power, transistors          2 MS/s, tt                             ≤ 0.6 mW     0.2155 mW    VIN = 0                    schematic
+Test-mode offset reading    against the direct offset, 2 samples   ≤ 1 LSB      0.094 LSB    tt, sample 1               schematic
+Power, transistors          2 MS/s, tt                             ≤ 0.6 mW     0.2302 mW    VIN = 0                    schematic
 Power, logic                2 MS/s, tt, activity below                          0.078 mW                                logic
 VCM buffer phase margin     real load                              ≥ 60 deg     127.3 deg    ss_cold                    schematic
-VCMT error at sampling      after the opposite input (own)         ≤ 10 mV      2.17 mV      ff_hot, VIN = 0            schematic
-DEC lead over VALID         every decision, logic pins (own)       ≥ 0.3 ns     0.420 ns     ff_hot, VIN = VDD          schematic
+VCMT error at sampling      after the opposite input (own)         ≤ 10 mV      2.37 mV      ff_hot, VIN = 0            schematic
+DEC lead over VALID         every decision, logic pins (own)       ≥ 0.3 ns     0.422 ns     ff_hot, VIN = VDD/2        schematic
 Model against transistors   codes 200, 511, 512, 800 (own)         ≤ 1 LSB      0 LSB        tt, samples 1 and 2        model
 Decision shift              held decision, TCODE 3 and 768 (own)   ≤ 0.25 LSB   0.156 LSB    tt, TCODE 768              schematic
-P-array on-resistance       after 1 ms of tracking (own)           ≤ 1000 Ohm   129.8 Ohm    ss_cold                    schematic
+P-array on-resistance       after 1 ms of tracking (own)           ≤ 1000 Ohm   121.3 Ohm    ss_cold                    schematic
 Fitted array DNL            model, noise set to zero (own)         ≤ 0.5 LSB    0.050 LSB    ss_cold                    model
-Device voltage              any own MOS device, 1.98 V (own)       ≤ 1.98 V     2.116 V      tt, not met                schematic
+Array ratio DNL             eight mismatch samples (own)           ≤ 0.5 LSB    0.220 LSB    tt, sample 1               extracted
+Device voltage              any own MOS device, 1.98 V (own)       ≤ 1.98 V     2.094 V      ff_hot, not met            schematic
 Logic testbench             1030 conversions, 91 test cycles       0 failures   0                                       logic
 Reset test                  unknown outputs after reset, Icarus    0            0                                       logic
 Setup slack                 slow and fast corners, 5 % derate      ≥ 0 ns       0.052 ns     slow, DEC to TDEC          logic
@@ -145,8 +146,8 @@ On-chip variation derate    cells and nets, read back              ≥ 5 %      
 Route violations            detailed route and antennas            0            0                                       logic
 =========================== ====================================== ============ ============ ========================== =========
 
-The macro's power at tt and 2 MS/s is therefore 0.2155 mW in the transistors
-and 0.078 mW in the logic, 0.294 mW in all. The transistor figure is the
+The macro's power at tt and 2 MS/s is therefore 0.2302 mW in the transistors
+and 0.078 mW in the logic, 0.308 mW in all. The transistor figure is the
 largest of the three inputs, read from the supply and reference currents of
 the whole-circuit testbench, in which the logic runs in d_cosim and draws
 nothing. The logic figure is OpenROAD's estimate on the routed logic at tt,
@@ -161,39 +162,36 @@ these rows is the instance that the transistor testbenches simulate with
 the same seed. The linearity rows of the table are therefore on the
 circuit's own instances. Without mismatch every testbench holds the same
 circuit, and the fit takes the offsets from the comparator testbench and the
-capacitors from the CDAC fit. On mismatch samples 1 and 2 at tt the fitted
-offset at VDD/2 was -0.516 mV and -0.609 mV, and the testmode testbench read
--0.536 mV and -0.591 mV by driving the same comparator's top plates directly,
-0.020 mV and 0.019 mV apart (sign-off run, schematic with the extracted
-comparator). The model converted the centres of codes 200, 511, 512 and 800
-exactly as the transistors did on both samples (model_agreement_mismatch).
-The comparison is described in the real-number model notes, section 4.1.
-
-The DNL stretch row is missed by 0.0001 LSB. Sample 5 reads 0.500136 LSB at
-ss_cold and 0.500082 LSB at tt, both at code 512, where a change of the
-comparator offset between its two common modes moves the transition
-(real-number model notes, section 4.1). The other 28 values lie below
-0.445 LSB (sign-off run, model). The DNL row itself is met against its limit
-of 0.9 LSB.
+capacitors from the CDAC fit. Each capacitor is the sum of its drawn units in
+the extracted array, mismatch included, plus its bottom plate's extracted
+coupling to the top plate (real-number model notes, section 4.3). On mismatch
+samples 1 and 2 at tt the fitted offset at VDD/2 was 1.922 mV and 1.547 mV,
+and the testmode testbench read 1.854 mV and 1.524 mV by driving the same
+comparator's top plates directly, 0.068 mV and 0.023 mV apart (sign-off run,
+schematic with the extracted comparator and array). The model converted the
+centres of codes 200, 511, 512 and 800 exactly as the transistors did on
+both samples (model_agreement_mismatch). The comparison is described in the
+real-number model notes, section 4.1.
 
 The plots below come from the same sign-off run. The first shows one
 conversion of VIN = VDD/2 at ss_cold on the transistors. The other two show
-the model on sample 5, the mismatch sample with the largest DNL at ss_cold.
+the model on sample 6, the mismatch sample with the largest INL at ss_cold
+and the largest DNL at any corner.
 
 .. figure:: conversion_ss_cold.png
 
    Top plates of one conversion at ss_cold, VIN = VDD/2, sign-off run
-   (schematic, extracted comparator)
+   (schematic, extracted comparator and array)
 
 .. figure:: dnl_inl_ss_cold.png
 
    DNL and INL from the code density of a slow ramp, 18 conversions a code,
-   ss_cold, sample 5, sign-off run (model)
+   ss_cold, sample 6, sign-off run (model)
 
 .. figure:: spectrum_ss_cold.png
 
    Spectrum of a 4096-point record, 0.97 MHz at -0.5 dBFS, 1.62 V, ss_cold,
-   sample 5, ENOB 9.72 bit, sign-off run (model)
+   sample 6, ENOB 9.70 bit, sign-off run (model)
 
 
 6 Timing
@@ -217,19 +215,19 @@ not, so DEC settles at the logic's pins at least 0.42 ns ahead of VALID
 
 The table below gives the time of the first, fifth and tenth VALID after the
 sampling edge, the end of the conversion and the least settling time, for
-VIN = VDD/2 (sign-off run, schematic with the extracted comparator). The
-logic's outputs carry the routed logic's slow-corner delays at every corner,
+VIN = VDD/2 (sign-off run, schematic with the extracted comparator and
+array). The logic's outputs carry the routed logic's slow-corner delays at every corner,
 1.728 ns from VALID to CLKC_REQ and 5.623 ns to the slowest capacitor
 control.
 
 ======================== ========= ========= =========
 Event                    tt        ss_cold   ff_hot
 ======================== ========= ========= =========
-First decision (B9)      23.0 ns   35.7 ns   18.1 ns
-Fifth decision (B5)      77.8 ns   123.1 ns  62.5 ns
-Tenth decision (B0)      148.0 ns  236.0 ns  119.3 ns
-DONE                     153.7 ns  241.7 ns  125.0 ns
-Least settling time      6.1 ns    13.0 ns   4.0 ns
+First decision (B9)      22.9 ns   35.6 ns   18.1 ns
+Fifth decision (B5)      77.7 ns   122.9 ns  62.5 ns
+Tenth decision (B0)      147.9 ns  235.6 ns  119.3 ns
+DONE                     153.6 ns  241.3 ns  125.0 ns
+Least settling time      6.1 ns    12.9 ns   4.0 ns
 ======================== ========= ========= =========
 
 The settling time runs from the last change of a capacitor control at the
@@ -311,32 +309,61 @@ TCODE 3 and 768 within 0.25 LSB of the ideal transition.
 9 Layout
 ========
 
-The comparator is drawn. Its input pair is laid out common-centroid with
-dummies, and the two halves of the latch are mirrored about the cell's
-axis. The cell is 12.76 um by 36.63 um (467.4 um2) and carries 87.6 fF of
-extracted wiring capacitance. It has no DRC error in either of the kit's
-decks and matches its schematic, and every whole-circuit result of section
-5 simulates its extracted netlist.
+The comparator and the unit-capacitor array are drawn. Both have no DRC
+error in either of the kit's decks and match their schematics, and every
+whole-circuit result of section 5 simulates their extracted netlists. The
+table below gives their size and the wiring capacitance of each extraction
+(sign-off run, extracted layout, capacitance only).
+
+================= ========================= ========== ==================
+Cell              Size                      Area       Wiring capacitance
+================= ========================= ========== ==================
+comparator        12.76 um by 36.63 um      467.4 um2  87.6 fF
+cdac_array        189.96 um by 151.08 um    28,699 um2 4,619 fF
+================= ========================= ========== ==================
+
+The comparator's input pair is laid out common-centroid with dummies, and
+the two halves of the latch are mirrored about the cell's axis.
 
 .. figure:: comparator_layout.png
 
    Comparator layout, drawing layers (``make picture``)
 
-The other analog blocks are schematics with estimated wire loads and the
-kit's junction areas. The unit-capacitor array is not drawn yet. The logic
+The array holds both CDAC sides, the P side left of the macro's axis and the
+M side its mirror image, each a grid of 1 um by 1 um MIM units at a pitch of
+1.84 um along a met3 strip and 2.48 um between strips, inside a ring of
+dummies on VSS. Every capacitor half and Cx is split into parts placed
+point-symmetrically about the centre of its side, and the top plates are
+joined in met4 over the units. Each top plate couples 0.255 fF a unit to its
+bottom plates outside the MIM units, alike for every bit. The array's own
+figures come from its extracted netlist in the sign-off run, the largest DNL
+of its ratios with the model's charge equations being 0.220 LSB over eight
+mismatch samples at tt and at most 0.008 LSB without mismatch. The P and M
+top-plate totals are equal and the array alone attenuates by 0.491 to 0.496
+over the corners. In the whole circuit the attenuation from a bottom plate
+to the comparator is 0.480 at ff_hot to 0.491 at ss_cold.
+
+.. figure:: cdac_array_layout.png
+
+   Capacitor array layout, drawing layers (``make picture``)
+
+The other analog blocks are schematics with the kit's junction areas and
+estimated wire loads, those of the runs from the array's ports sized from
+a floorplan of the macro (capacitor array notes, section 6). The logic
 (323 cells, 3435 um2) is placed and routed by the kit's stock OpenROAD flow
 with no violation.
 
 10 Not yet met
 ==============
 
-Two rows are not met. The first is the project's own device_voltage row.
-The largest voltage across a MOS device of the project's own cells is
-2.116 V at tt, 2.105 V at ss_cold and 2.109 V at ff_hot, each across the
-P-side C1A pass NMOS at 1.98 V (sign-off run, schematic with the extracted
-comparator). The overshoots last about a nanosecond at edges, when the MSB
-step moves the top plate while the other bottom plates are held at a rail,
-and as tracking starts.
+One row is not met, the project's own device_voltage row. The largest
+voltage across a MOS device of the project's own cells is 2.093 V at tt,
+2.088 V at ss_cold and 2.094 V at ff_hot, each across a driver device of the
+M-side C1 halves at 1.98 V (sign-off run, schematic with the extracted
+comparator and array). Before the array was drawn the same run read up to
+2.116 V, across the P-side C1A pass NMOS. The overshoots last about a
+nanosecond at edges, when the MSB step moves the top plate while the other
+bottom plates are held at a rail, and as tracking starts.
 
 The table below lists the four attempts to meet the row, with the worst of
 the three corners after each (``signoff sim ... device_voltage`` at 1.98 V,
@@ -361,13 +388,12 @@ its width floor. They are kept, because the decision shift cost up to one
 code. The exceptions are listed in the note on the sampling switches and
 bottom-plate drivers, section 5.
 
-The second is the specification's DNL stretch row, missed by 0.0001 LSB on
-sample 5 at ss_cold, as given in section 5. The DNL row is met.
-
 Other limits of this release are the following.
 
-- The unit-capacitor array, the VCM buffer and the switches are not drawn.
-  Only the comparator is extracted.
+- The VCM buffer, the switches and the drivers are not drawn. Only the
+  comparator and the unit-capacitor array are extracted, capacitance only.
+- The runs from the array's ports to the comparator, the switches and the
+  drivers carry estimated loads (6 fF a top plate, 4 fF a bottom plate).
 - The model leaves out the comparator's kickback on the floating top plates.
   With the drivers matched it converts every ramp input of model_agreement
   and every input of model_agreement_mismatch exactly as the transistors do.

@@ -526,6 +526,19 @@ resolution of the record, and the step itself is read only to within one
 bin (section 4.1). The linearity runs of that sign-off took 57 CPU-s (ff_hot) to
 68 CPU-s (ss_cold) for their fits on average.
 
+The final sign-off run on the drawn array (``.ci/run`` at commit 0b16ce0)
+fits every capacitor from the extracted array (section 4.3). The mismatch
+instances differ from those above, because the array's units now draw their
+mismatch one by one. Every row is met there, including both stretch rows.
+
+============================ ========= ========= ========= =========
+Figure, worst of 10 samples  tt        ss_cold   ff_hot    Limit
+============================ ========= ========= ========= =========
+dnl_lsb (corner supply)      0.389     0.334     0.389     0.9
+inl_lsb (corner supply)      0.416     0.473     0.436     1.0
+enob_bits (1.62 V)           9.673     9.696     9.589     9.0
+============================ ========= ========= ========= =========
+
 In the earlier runs every row was met, including the stretch rows (ENOB
 9.3 bit, DNL 0.5 LSB). The runs of the first three columns used 24 conversions per code, a DNL resolution of 1/24 LSB. The
 bench now uses 18 to save CPU time, and the figures of the final sign-off run
