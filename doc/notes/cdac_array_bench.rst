@@ -209,8 +209,8 @@ worst.
 4 Results
 ---------
 
-All figures below come from the schematic of the array or from a flat
-stand-in, none from an extracted layout. The stand-in is written into the
+The figures of this section up to section 4.1 come from the schematic of the
+array or from a flat stand-in, made before the array was drawn. The stand-in is written into the
 build folder by ``python3 tests/array_standin.py
 build/scratch/standin/cdac_array.spice``, and a copy of the scratch
 configuration names that folder in its schematic key. It has one kit
@@ -265,6 +265,27 @@ The unit's mismatch in the two forms agrees. Over the eight samples the
 relative spread of the P CBOOST A half (256 units) was 0.022 % on the
 schematic and 0.026 % on the stand-in, and of P C1A (one unit) 0.59 % and
 0.25 %, where the kit's model gives 0.029 % and 0.47 %.
+
+4.1 Extracted array
+~~~~~~~~~~~~~~~~~~~
+
+The final CI run (``.ci/run`` at commit 0b16ce0, ``signoff run
+signoff/cdac_array.toml``) ran the testbench on Magic's extraction of the
+drawn array. The table below gives its figures without mismatch. The P and M
+sides are mirror images, so their totals and attenuations agree to the
+printed digits.
+
+=======  =========  ========  ==========  ================  =============  ===============
+Corner   dnl_lsb    at code   total_p_ff  total_difference  attenuation_p  coupling, units
+=======  =========  ========  ==========  ================  =============  ===============
+tt       0.00637    96        6013.39     0                 0.493873       0.00573
+ss_cold  0.00498    992       7668.15     0                 0.495671       0.00448
+ff_hot   0.00826    927       4659.87     0                 0.491452       0.00743
+=======  =========  ========  ==========  ================  =============  ===============
+
+The median unit, coupling included, is 2.900 fF at tt, 3.712 fF at ss_cold
+and 2.236 fF at ff_hot. The row array_dnl read 0.0585 LSB to 0.2202 LSB
+over its eight samples at tt, the largest on sample 1, against 0.5 LSB.
 
 5 Run time
 ----------
