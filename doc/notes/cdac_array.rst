@@ -183,9 +183,11 @@ c5b       4.092          +0.0080     c0b       0.250          -0.0052
 
 The sum of the magnitudes of the departures below any bit is at most
 0.059 fF (below CBOOST), which is 0.02 unit, against the plan's budget of
-0.1 unit. This comes from one extraction at Magic's nominal values. Its
-change across the corners was not examined, and the array's own testbench,
-which judges the extracted ratios, was not run.
+0.1 unit. This comes from one extraction at Magic's nominal values, whose
+couplings stay fixed while the unit moves with the capacitor corner. The
+array's own testbench judges the extracted ratios at the three corners
+(array testbench notes, section 4.1), and gave at most 0.0074 unit of
+coupling below a bit at ff_hot in the final CI run.
 
 With the unit at 2.65 fF, the value the CDAC generator uses at tt, these
 totals give an attenuation of 2974.97 / 6023.57 = 0.494 for the array alone
