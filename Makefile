@@ -164,6 +164,7 @@ linearity: $(LAYOUT_GDS) $(ARRAY_GDS)
 # gets its own folder and log under build/crossings. The runs go one after
 # another, and CROSSING_JOBS only spreads the mismatch samples of a run.
 CROSSINGS        := crossings/crossings.toml
+CROSSINGS_ARRAY  := crossings/cdac_array.toml
 CROSSING_LOGS    := $(BUILD)/crossings
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := comparator_noise comparator_offset vcm_buffer_loop vcm_buffer_settle sample_switch cdac_driver device_voltage
@@ -178,6 +179,7 @@ figures.vcm_buffer_settle := vcmt_error_mv idd_ua startup_us
 figures.sample_switch     := ron_ohm ron_after_pause_ohm
 figures.cdac_driver       := settle_ns
 figures.device_voltage    := device_v
+figures.cdac_array        := dnl_lsb total_difference_ff attenuation_p attenuation_m coupling_below_bit_units
 figures.convert           := code t_conv_ns cm_dev_frac
 figures.tracking_pause    := tracking_short_us tracking_long_ms code_error_short_lsb code_error_discarded_lsb \
                              code_error_valid_lsb drive_pass_short_v drive_pass_discarded_v drive_pass_valid_v \
@@ -187,17 +189,20 @@ options.convert        := --at vin_frac=0.5
 options.tracking_pause := --at vin_frac=0.50048828125
 
 CROSSING_BLOCK_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_LOGS)/$(bench).$(corner).log))
+CROSSING_ARRAY_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_LOGS)/cdac_array.$(corner).log)
 
-.PHONY: crossings crossing_check crossing_blocks crossing_convert crossing_pause crossing_force
-.NOTPARALLEL: crossings crossing_blocks crossing_convert
+.PHONY: crossings crossing_check crossing_blocks crossing_array crossing_convert crossing_pause crossing_force
+.NOTPARALLEL: crossings crossing_blocks crossing_array crossing_convert
 
-crossings: crossing_check crossing_blocks crossing_convert crossing_pause
+crossings: crossing_check crossing_blocks crossing_array crossing_convert crossing_pause
 
 crossing_check:
 	@[ -n "$(filter $(CONVERT_CROSSING),$(CROSSING_CORNERS))" ] \
 		|| { echo "make: CONVERT_CROSSING must be one of $(CROSSING_CORNERS), not '$(CONVERT_CROSSING)'"; exit 2; }
 
 crossing_blocks: netlists $(CROSSING_BLOCK_LOGS)
+
+crossing_array: netlists $(CROSSING_ARRAY_LOGS)
 
 crossing_convert: crossing_check $(COSIM) netlists
 	@$(MAKE) --no-print-directory $(CROSSING_LOGS)/convert.$(CONVERT_CROSSING).log
@@ -214,7 +219,7 @@ crossing_corner = $(patsubst .%,%,$(suffix $*))
 
 $(CROSSING_LOGS)/%.log: crossing_force $(LAYOUT_GDS) $(ARRAY_GDS)
 	@mkdir -p $(CROSSING_LOGS)
-	signoff sim $(CROSSINGS) $(crossing_bench) --corner $(crossing_corner) -j $(CROSSING_JOBS) \
+	signoff sim $(if $(filter cdac_array,$(crossing_bench)),$(CROSSINGS_ARRAY),$(CROSSINGS)) $(crossing_bench) --corner $(crossing_corner) -j $(CROSSING_JOBS) \
 		--out $(CROSSING_LOGS)/$* $(options.$(crossing_bench)) > $@ 2>&1 \
 		|| echo "crossings: $(crossing_bench) at $(crossing_corner) missed a row or failed, see $@"
 	@for figure in $(figures.$(crossing_bench)); do \
