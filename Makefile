@@ -213,7 +213,8 @@ crossing_pause: $(COSIM) netlists
 # The log is named BENCH.CORNER.log. signoff sim also exits non-zero on a
 # missed row, which the crossings must record rather than stop at, so only a
 # run that leaves out one of its figures stops the target. Its log is kept
-# for reading.
+# for reading. signoff shortens a long list of figures in the log, so a
+# figure may also be found in the post script's output of the run.
 crossing_bench  = $(basename $*)
 crossing_corner = $(patsubst .%,%,$(suffix $*))
 
@@ -224,6 +225,7 @@ $(CROSSING_LOGS)/%.log: crossing_force $(LAYOUT_GDS) $(ARRAY_GDS)
 		|| echo "crossings: $(crossing_bench) at $(crossing_corner) missed a row or failed, see $@"
 	@for figure in $(figures.$(crossing_bench)); do \
 		grep -Eq "[ :,]$$figure=[-+]?[0-9.]" $@ \
+			|| grep -rEq --include=post.log "^$$figure = [-+]?[0-9.]" $(CROSSING_LOGS)/$* \
 			|| { echo "crossings: $(crossing_bench) at $(crossing_corner) printed no $$figure, see $@"; exit 1; }; \
 	done
 	@grep -E "^$(crossing_bench) |^row " $@

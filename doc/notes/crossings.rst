@@ -331,7 +331,51 @@ pause. The whole target took 17 min 15 s of wall time and 1,450 s of CPU
 time on 8 cores (``/usr/bin/time -v make crossings``, in the project's
 working tree rather than a fresh clone).
 
-8 Not run
+8 Rerun on the drawn array
+--------------------------
+
+``make crossings`` was run again with the drawn capacitor array, on the
+circuits of the final CI run at commit 0b16ce0 (schematic with the extracted
+comparator and array), and now also runs the array's own testbench at each
+crossing through ``crossings/cdac_array.toml``. The first pass stopped
+after the block testbenches, because the array's figures were looked up only
+in the log, where signoff shortens a long list, and the target now also
+reads the post script's output. The array, convert and pause runs were then
+made with ``make crossing_array crossing_convert crossing_pause``. The two
+passes took 1,143 CPU-s and 432 CPU-s.
+
+========================= ======= ======= ========== =========== ============
+Figure                    ss_hot  ff_cold ff_hot_low ss_pass_low ff_pass_high
+========================= ======= ======= ========== =========== ============
+noise_lsb                 0.171   0.130   0.181      0.125       0.181
+offset sigma, mV          1.147   1.141   1.144      1.133       1.147
+phase_margin_deg          127.9   128.4   127.9      128.4       128.4
+vcmt_error_mv             2.78    5.92    2.98       4.46        2.29
+idd_ua                    67.1    69.7    68.2       63.2        72.8
+startup_us                3.15    3.66    1.06       4.67        3.65
+ron_after_pause_ohm       173.9   66.1    120.2      123.5       91.1
+settle_ns (cdac_driver)   4.64    2.22    3.47       3.12        3.48
+device_v                  2.097   2.124   2.092      2.093       2.089
+array dnl_lsb             0.0064  0.0064  0.0064     0.0083      0.0050
+array attenuation_p       0.4939  0.4939  0.4939     0.4915      0.4957
+array coupling, units     0.0057  0.0057  0.0057     0.0074      0.0045
+========================= ======= ======= ========== =========== ============
+
+Every row was met except device_voltage, which is missed at every crossing as
+at the sign-off corners and is listed as out of reach, at worst 2.124 V at
+ff_cold. The array's figures depend only on the capacitor corner, so the
+three crossings with nominal passives repeat those of tt. Its eight mismatch
+samples, which signoff runs at every corner of the testbench, gave at most
+0.234 LSB (ss_passives_low, sample 1), and its P and M totals were equal at
+every crossing. The conversion at ss_hot and VIN = VDD/2 gave code 511 in 213.2 ns,
+with the common mode 0.0014 VDD from VDD/2, 0.189 mW, 0.66 mV of VCMT error,
+DEC 0.89 ns ahead of VALID and an attenuation of 0.485. The tracking pause
+at ss_cold gave the codes of section 6.3 again (512, 512, 511 for 256, then
+256), with conversion times of 236.9 ns to 241.2 ns, gate drives of 1.308 V
+(pass) and 0.399 V (top) at the discarded conversion, and 1.494 V and
+1.283 V at the valid one.
+
+9 Not run
 ---------
 
 ``ramp`` and ``testmode`` are not part of ``make crossings`` and were not run
