@@ -62,8 +62,8 @@ ARRAY_GDS  := $(BUILD)/layout/cdac_array.gds
 
 all: layout
 
-# The whole-circuit testbenches simulate the extracted comparator, so they
-# need the GDS. `make layout` always draws both cells again.
+# The whole-circuit testbenches simulate the extracted comparator and array,
+# so they need both GDS files. `make layout` always draws both cells again.
 layout:
 	$(PYTHON_EXE) layout/comparator.py $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/cdac_array.py $(ARRAY_GDS)
