@@ -101,7 +101,7 @@ resistors and capacitors, 1.98 V, 85 C).
 ============================
 
 The table below holds every row of the final sign-off run of CI
-(``.ci/run`` at commit 0b16ce0, in a fresh clone), worst over its corners,
+(``.ci/run`` at commit c96d6e2, in a fresh clone), worst over its corners,
 inputs and mismatch samples. The source column says what was simulated: the
 transistor schematics with the extracted layouts of the comparator and the
 capacitor array (schematic), the comparator's or the array's extracted

@@ -38,6 +38,7 @@ c2015af     eight                   --         7,948        longer fit, wall not
 3a7a1a8     eight                   about 22   --           first on the drawn array,
                                                             failed, CPU not kept
 0b16ce0     eight                   22 min 38  9,633        extracted array
+c96d6e2     eight                   21 min 27  9,105        same, final
 =========== ======================= ========== ============ ==========================
 
 The run at 3a7a1a8 stopped in the ADC's configuration, because every model
@@ -45,7 +46,8 @@ fit at ff_hot failed its check of the capacitors against their unit counts
 (note on the real-number model, section 4.3). Its spec group took 1,203 s of
 wall time, and the later configurations did not run. In the run at 0b16ce0
 the ADC's spec group took 1,225 s, the array's whole configuration about
-16 s and the comparator's about 27 s.
+16 s and the comparator's about 27 s. The run at c96d6e2 gave every figure
+of the run at 0b16ce0 again, and its ADC spec group took 1,166 s.
 
 Three changes took the run at 2b18a1a below the one at 0f04e53. Two
 testbenches side by side instead of four took the ramp conversion at tt and

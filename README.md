@@ -73,7 +73,7 @@ section. The datasheet collects the results for a user of the macro.
 
 The figures below are the worst over the corners, inputs and mismatch samples
 of each row, from the final `signoff run` of CI (`.ci/run`, run once in a
-fresh clone at commit 0b16ce0). The source column says what was simulated:
+fresh clone at commit c96d6e2). The source column says what was simulated:
 the transistor schematics with the extracted layouts of the comparator and
 the capacitor array and the SAR logic in d_cosim (schematic), the
 comparator's extracted layout (extracted), the real-number model fitted at
@@ -168,9 +168,10 @@ of `signoff sim signoff/annex_dial.toml ramp --corner ss_cold --samples 0`
 at code 511), against the plan's 1.5 CPU-minutes.
 
 The final CI run (`/usr/bin/time -v .ci/run` in a fresh clone with an empty
-HOME, at commit 0b16ce0, eight testbenches at a time) exited 0 after
-22 min 38 s of wall time on 8 cores and took 9,633 s (160.6 CPU-minutes) of
-CPU time, user plus system. Earlier runs are listed in the CI run time notes.
+HOME, at commit c96d6e2, eight testbenches at a time) exited 0 after
+21 min 27 s of wall time on 8 cores and took 9,105 s (151.7 CPU-minutes) of
+CPU time, user plus system, against the plan's 180 CPU-minutes. Earlier runs
+are listed in the CI run time notes.
 
 ## 3 Sign-off
 
