@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from cdac_netlist import ARRAY, CX_UNITS  # noqa: E402
+from cdac_netlist import CX_UNITS, half_units  # noqa: E402
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/cdac_array.gds"
 
@@ -80,7 +80,7 @@ ROW_CELLS = {
 # Above the centre row the singles differ from the mirror image
 CENTRE_UPPER = {MIDDLE + 1: "c1b", MIDDLE + 4: CX}
 
-GROUPS = {f"{name}{half}": units or 1 for name, units, _, _ in ARRAY for half in (("a", "b") if units else ("",))}
+GROUPS = half_units()
 
 
 def plan():

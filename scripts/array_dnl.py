@@ -151,8 +151,8 @@ def worst(values):
 
 def unit_counts():
     """Unit cells of each capacitor in model order."""
-    halves = {name: max(units, 1) for name, units, _, _ in cdac_netlist.ARRAY}
-    return [halves[name[:-1]] if name[:-1] in halves else halves[name] for name in CAPACITORS]
+    counts = cdac_netlist.half_units()
+    return [counts[name] for name in CAPACITORS]
 
 
 def coupling_below_bit(capacitances):

@@ -118,9 +118,15 @@ def side_lines(side):
     return lines
 
 
+def half_units():
+    """Unit cells of each half capacitor of one side, and of C0A and C0B,
+    largest first."""
+    return {f"{name}{half}": units or 1 for name, units, _, _ in ARRAY for half in (["a", "b"] if units else [""])}
+
+
 def bottom_nets(side):
     """Bottom-plate nets of one side, largest first, as the array's ports."""
-    return [f"{side}_{name}{half}" for name, units, _, _ in ARRAY for half in (["a", "b"] if units else [""])]
+    return [f"{side}_{name}" for name in half_units()]
 
 
 RULE = "* " + "-" * 76

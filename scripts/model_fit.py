@@ -327,11 +327,11 @@ def unit_counts():
     """Unit cells of each printed capacitor, from the generator of the CDAC."""
     sys.path.insert(0, str(ROOT / "scripts"))
     import cdac_netlist
-    halves = {name: max(units, 1) for name, units, _, _ in cdac_netlist.ARRAY}
+    halves = cdac_netlist.half_units()
     counts = {}
     for side in "pm":
         for name in CAPACITORS:
-            counts[side + name] = halves[name[:-1] if name[-1] in "ab" and name[:-1] in halves else name]
+            counts[side + name] = halves[name]
         counts["x" + side] = cdac_netlist.CX_UNITS
     return counts
 
