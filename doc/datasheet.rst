@@ -80,16 +80,20 @@ TDEC        output    test-mode decision, high when VIN is at or above the TCODE
 
 Every figure of section 5 holds over the conditions below.
 
-==================== =============== =============================================
+==================== =============== =====================================================
 Parameter            Range           Note
-==================== =============== =============================================
+==================== =============== =====================================================
 VDD                  1.62 to 1.98 V
 Temperature          -40 to 85 C
 VIN                  0 to VDD
+VIN source impedance at most 100 Ohm the testbenches' source, with 100 fF at the pin.
+                                     A 10 kOhm source fails the first conversion after
+                                     a reset (reported from a run outside the project's
+                                     testbenches, tt).
 Sample rate          up to 2 MS/s    at least 150 ns of tracking before each edge
 Tracking phase       at most 1 ms    see section 7
 IBIAS                10 uA
-==================== =============== =============================================
+==================== =============== =====================================================
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (slow process, high
 resistors and capacitors, 1.62 V, -40 C) and ff_hot (fast process, low
@@ -116,7 +120,7 @@ Parameter                   Condition                              Limit        
 Resolution                                                         10 bit       10 bit
 Code error                  eight inputs over the range, tt        ≤ 1 LSB      0 LSB        every input                schematic
 Code error                  eight inputs, every corner             ≤ 2 LSB      0 LSB        every input                schematic
-Conversion time             sampling edge to DONE, 2 MS/s          ≤ 350 ns     241.3 ns     ss_cold, VIN = VDD/2       schematic
+Conversion time             sampling edge to DONE, see below       ≤ 350 ns     241.3 ns     ss_cold, VIN = VDD/2       schematic
 Comparator common mode      abs(Vcm - VDD/2) / VDD, every decision ≤ 0.16666    0.1251       ss_cold, VIN = VDD         schematic
 DNL                         ten mismatch samples                   ≤ 0.9 LSB    0.389 LSB    ff_hot, sample 6           model
 INL                         ten mismatch samples                   ≤ 1.0 LSB    0.473 LSB    ss_cold, sample 6          model
@@ -145,6 +149,12 @@ Hold slack                  slow and fast corners, 5 % derate      ≥ 0 ns     
 On-chip variation derate    cells and nets, read back              ≥ 5 %        5 %                                     logic
 Route violations            detailed route and antennas            0            0                                       logic
 =========================== ====================================== ============ ============ ========================== =========
+
+The conversion time of the table is shorter than drawn cells would give,
+because the kit's standard cells inside adc_core (the delay lines, the phase
+logic and the buffers) are simulated from the kit's netlists, which carry no
+junction areas or cell wiring. DOUT must be read on DONE, and a system must be designed to the
+specification's 350 ns, not to the figure in the table.
 
 The macro's power at tt and 2 MS/s is therefore 0.2302 mW in the transistors
 and 0.078 mW in the logic, 0.308 mW in all. The transistor figure is the
@@ -216,9 +226,11 @@ not, so DEC settles at the logic's pins at least 0.42 ns ahead of VALID
 The table below gives the time of the first, fifth and tenth VALID after the
 sampling edge, the end of the conversion and the least settling time, for
 VIN = VDD/2 (sign-off run, schematic with the extracted comparator and
-array). The logic's outputs carry the routed logic's slow-corner delays at every corner,
-1.728 ns from VALID to CLKC_REQ and 5.623 ns to the slowest capacitor
-control.
+array). The core's kit cells carry no junction areas or cell wiring in this
+run, so the times are shorter than drawn cells would give, and DOUT is read on
+DONE (section 5). The logic's outputs carry the routed logic's slow-corner
+delays at every corner, 1.728 ns from VALID to CLKC_REQ and 5.623 ns to the
+slowest capacitor control.
 
 ======================== ========= ========= =========
 Event                    tt        ss_cold   ff_hot
@@ -347,9 +359,11 @@ to the comparator is 0.480 at ff_hot to 0.491 at ss_cold.
 
    Capacitor array layout, drawing layers (``make picture``)
 
-The other analog blocks are schematics with the kit's junction areas and
-estimated wire loads, those of the runs from the array's ports sized from
-a floorplan of the macro (capacitor array notes, section 6). The logic
+The project's other analog blocks are schematics with junction areas on
+every device and estimated wire loads, those of the runs from the array's
+ports sized from a floorplan of the macro (capacitor array notes,
+section 6). The kit's standard cells in the core are the kit's netlists,
+without junction areas or cell wiring (section 5). The logic
 (323 cells, 3435 um2) is placed and routed by the kit's stock OpenROAD flow
 with no violation.
 

@@ -659,3 +659,26 @@ last column names the run that now covers each.
 No change was made to the architecture in this work. The array was drawn
 as the plan describes it, and the whole-circuit testbenches simulate Magic's
 own extraction of it, so no further review was held.
+
+9 Datasheet findings after the drawn array
+==========================================
+
+The fault below was reported from runs outside the project's testbenches
+and fixed in the documents alone, so no run covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 44
+     - Conversion times omitted the kit cells' junctions and wiring, and no
+       VIN source impedance was given.
+     - major
+     - Times are marked short, DOUT is read on DONE, and the VIN source is
+       at most 100 Ohm.
+     - none, documents only

@@ -116,6 +116,12 @@ ff_hot (1.98 V, 85 C).
 | decision_shift (own)           | trip of a held decision, codes 3 and 768      | ≤ 0.25 LSB | 0.156 LSB      | tt, code 768          | schematic |
 | device_voltage (own)           | largest voltage across an own MOS, 1.98 V     | ≤ 1.98 V   | 2.094 V open   | ff_hot                | schematic |
 
+The conversion_time figure is shorter than drawn cells would give, because
+the kit's standard cells inside adc_core (the delay lines, the phase logic
+and the buffers) are simulated from the kit's netlists, which carry no
+junction areas or cell wiring. DOUT must be read on DONE, and a system must be
+designed to the specification's 350 ns.
+
 The power row reads the supply and reference currents of the transistor
 circuit, in which the logic runs in d_cosim and draws nothing. The routed
 logic draws 0.078 mW at tt and 2 MS/s by OpenROAD's estimate (`make flow`,
