@@ -153,8 +153,8 @@ Route violations            detailed route and antennas            0            
 The conversion time of the table is shorter than drawn cells would give,
 because the kit's standard cells inside adc_core (the delay lines, the phase
 logic and the buffers) are simulated from the kit's netlists, which carry no
-junction areas or cell wiring. DOUT must be read on DONE, and a system must be designed to the
-specification's 350 ns, not to the figure in the table.
+junction areas or cell wiring. DOUT must be read on DONE, and a system must
+be designed to the specification's 350 ns, not to the figure in the table.
 
 The macro's power at tt and 2 MS/s is therefore 0.2302 mW in the transistors
 and 0.078 mW in the logic, 0.308 mW in all. The transistor figure is the
@@ -227,10 +227,10 @@ The table below gives the time of the first, fifth and tenth VALID after the
 sampling edge, the end of the conversion and the least settling time, for
 VIN = VDD/2 (sign-off run, schematic with the extracted comparator and
 array). The core's kit cells carry no junction areas or cell wiring in this
-run, so the times are shorter than drawn cells would give, and DOUT is read on
-DONE (section 5). The logic's outputs carry the routed logic's slow-corner
-delays at every corner, 1.728 ns from VALID to CLKC_REQ and 5.623 ns to the
-slowest capacitor control.
+run, so the times are shorter than drawn cells would give, and DOUT is read
+on DONE (section 5). The logic's outputs carry the routed logic's
+slow-corner delays at every corner, 1.728 ns from VALID to CLKC_REQ and
+5.623 ns to the slowest capacitor control.
 
 ======================== ========= ========= =========
 Event                    tt        ss_cold   ff_hot
@@ -363,9 +363,9 @@ The project's other analog blocks are schematics with junction areas on
 every device and estimated wire loads, those of the runs from the array's
 ports sized from a floorplan of the macro (capacitor array notes,
 section 6). The kit's standard cells in the core are the kit's netlists,
-without junction areas or cell wiring (section 5). The logic
-(323 cells, 3435 um2) is placed and routed by the kit's stock OpenROAD flow
-with no violation.
+without junction areas or cell wiring (section 5). The logic (323 cells,
+3435 um2) is placed and routed by the kit's stock OpenROAD flow with no
+violation.
 
 10 Not yet met
 ==============

@@ -119,8 +119,8 @@ ff_hot (1.98 V, 85 C).
 The conversion_time figure is shorter than drawn cells would give, because
 the kit's standard cells inside adc_core (the delay lines, the phase logic
 and the buffers) are simulated from the kit's netlists, which carry no
-junction areas or cell wiring. DOUT must be read on DONE, and a system must be
-designed to the specification's 350 ns.
+junction areas or cell wiring. DOUT must be read on DONE, and a system must
+be designed to the specification's 350 ns.
 
 The power row reads the supply and reference currents of the transistor
 circuit, in which the logic runs in d_cosim and draws nothing. The routed
