@@ -39,6 +39,8 @@ c2015af     eight                   --         7,948        longer fit, wall not
                                                             failed, CPU not kept
 0b16ce0     eight                   22 min 38  9,633        extracted array
 c96d6e2     eight                   21 min 27  9,105        same, final
+5dcf965     eight                   42 min 53  18,051       documents only, machine
+                                                            about 2.3 times slower
 =========== ======================= ========== ============ ==========================
 
 The run at 3a7a1a8 stopped in the ADC's configuration, because every model
@@ -47,7 +49,10 @@ fit at ff_hot failed its check of the capacitors against their unit counts
 wall time, and the later configurations did not run. In the run at 0b16ce0
 the ADC's spec group took 1,225 s, the array's whole configuration about
 16 s and the comparator's about 27 s. The run at c96d6e2 gave every figure
-of the run at 0b16ce0 again, and its ADC spec group took 1,166 s.
+of the run at 0b16ce0 again, and its ADC spec group took 1,166 s. The run
+at 5dcf965 changed only documents and gave every figure of the run at
+c96d6e2 again, but its ADC spec group took 2,339 s and the run as a whole
+went over the plan's 180 CPU-minutes (section 3 gives the machine's speed).
 
 Three changes took the run at 2b18a1a below the one at 0f04e53. Two
 testbenches side by side instead of four took the ramp conversion at tt and
@@ -108,4 +113,7 @@ reset. At ss_cold and code 511 on the extracted array and comparator it took
 46.9 CPU-s (``/usr/bin/time -v signoff sim signoff/annex_dial.toml ramp
 --corner ss_cold --samples 0 --at vin_frac=0.49951171875``, alone, one
 thread), against the plan's 1.5 CPU-minutes. In the final CI run the ramp
-conversions took 46 to 63 CPU-s each at eight testbenches a time.
+conversions took 46 to 63 CPU-s each at eight testbenches a time. The same
+command, run alone on an idle machine at commit 5dcf965, gave the same code
+and conversion time (241.27 ns) in 108.5 CPU-s, about 2.3 times the earlier
+figure, which is close to the ratio of the CI runs at 5dcf965 and c96d6e2.

@@ -176,8 +176,12 @@ at code 511), against the plan's 1.5 CPU-minutes.
 The final CI run (`/usr/bin/time -v .ci/run` in a fresh clone with an empty
 HOME, at commit c96d6e2, eight testbenches at a time) exited 0 after
 21 min 27 s of wall time on 8 cores and took 9,105 s (151.7 CPU-minutes) of
-CPU time, user plus system, against the plan's 180 CPU-minutes. Earlier runs
-are listed in the CI run time notes.
+CPU time, user plus system, against the plan's 180 CPU-minutes. The last CI
+run, at commit 5dcf965 after a change to the documents alone, gave every
+figure again but took 42 min 53 s and 18,051 s (300.9 CPU-minutes), over the
+plan's budget. The single conversion above, run alone again at that commit,
+took 108.5 CPU-s for the same result, so the machine ran about 2.3 times
+slower. Every run is listed in the CI run time notes.
 
 ## 3 Sign-off
 
